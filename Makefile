@@ -1,0 +1,58 @@
+# gupi: build, characterise, merge and sign off
+
+CELLS   ?= sg13g2_buf_8 sg13g2_nand3b_1
+CORNERS ?= tt ss ff
+JOBS    ?= $(shell nproc)
+LAUNCHER ?=
+GRID_POINTS ?= 10
+
+BUILD   := build/cmake
+GUPI    := $(BUILD)/gupi
+SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
+
+.PHONY: all build test grid lib charz merge signoff check clean
+
+# Run the main job: characterise the cells and merge one library a corner
+all: charz merge
+
+build:
+	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)
+
+test: build
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# Find and record the grid of each cell and corner (outside CI)
+grid: build
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(GUPI) grid --cell $$cell --corner $$corner --points $(GRID_POINTS) $(SIM) || exit 1; \
+	done; done
+
+# Characterise into the committed lib/ folder
+lib: build
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(GUPI) characterise --cell $$cell --corner $$corner --out lib $(SIM) || exit 1; \
+	done; done
+
+# Characterise afresh into build/charz, for [[rebuilt]]
+charz: build
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(GUPI) characterise --cell $$cell --corner $$corner --out build/charz $(SIM) || exit 1; \
+	done; done
+
+# Merge the single-cell files into one library a corner
+MERGE_FROM ?= build/charz
+
+merge: build
+	for corner in $(CORNERS); do \
+	  $(GUPI) merge --name gupi_$$corner --out build/lib/gupi_$$corner.lib $(MERGE_FROM)/$$corner/*.lib || exit 1; \
+	done
+
+signoff:
+	signoff run signoff/gupi.toml
+
+check:
+	bash .ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,449 @@
+// Cell characterisation
+#include "charz/characterise.h"
+
+#include "spice/template.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+namespace gupi::charz {
+
+namespace {
+
+// Settled means within this share of the swing from the final rail.
+constexpr double settle_fraction = 0.02;
+// Points in one ngspice job
+constexpr std::size_t points_per_job = 12;
+// Input ramps start here
+constexpr double ramp_start = 10e-12;
+
+std::string deck_path(const Setup& setup, const std::string& name) {
+    return setup.project_root + "/decks/" + name;
+}
+
+std::map<std::string, std::string> common_values(const Setup& setup) {
+    return {{"cell", setup.cell.name},
+            {"corner", setup.corner.name},
+            {"model_section", setup.corner.model_section},
+            {"temperature", format_number(setup.corner.temperature)},
+            {"vdd", format_number(setup.corner.vdd)}};
+}
+
+std::string level(const Setup& setup, bool high) { return high ? format_number(setup.corner.vdd) : "0"; }
+
+// Map subckt ports to deck nodes.
+std::string connections(const Setup& setup, const std::string& switching_pin, const std::string& input_prefix) {
+    std::string text;
+    for (const auto& port : setup.ports) {
+        std::string node;
+        if (port == "VDD") node = "vdd";
+        else if (port == "VSS") node = "vss";
+        else if (port == setup.cell.output) node = "out";
+        else if (port == switching_pin) node = "in";
+        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
+            node = input_prefix + port;
+        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
+        if (!text.empty()) text += ' ';
+        text += node;
+    }
+    return text;
+}
+
+struct SweepPoint {
+    std::string id;
+    double slew = 0;
+    double load = 0;
+};
+
+enum class Measure { delay, charge };
+
+struct Sweep {
+    std::string pin;
+    PinState state;
+    bool input_rise = true;
+    bool output_rise = true;
+    Measure measure = Measure::delay;
+    double expected_slew = 0;   // output slew at the maximum capacitance, for windows
+};
+
+std::vector<std::string> point_names(const std::string& id, Measure measure) {
+    if (measure == Measure::delay) return {"delay_" + id, "slew_" + id};
+    return {"charge_" + id};
+}
+
+double initial_stop(const Setup& setup, const Sweep& sweep, const SweepPoint& point) {
+    double ramp = ramp_time(setup.header.thresholds, sweep.input_rise, point.slew);
+    double expected = sweep.expected_slew * point.load / setup.cell.max_capacitance;
+    return ramp_start + ramp + 5 * expected + 0.3e-9;
+}
+
+std::string render_point(const Setup& setup, const Sweep& sweep, const SweepPoint& point, double stop) {
+    const auto& thresholds = setup.header.thresholds;
+    double vdd = setup.corner.vdd;
+    double ramp = ramp_time(thresholds, sweep.input_rise, point.slew);
+    std::map<std::string, std::string> values{
+        {"id", point.id},
+        {"slew", format_number(point.slew)},
+        {"load", format_number(point.load)},
+        {"start_level", level(setup, !sweep.input_rise)},
+        {"end_level", level(setup, sweep.input_rise)},
+        {"ramp_start", format_number(ramp_start)},
+        {"ramp", format_number(ramp, 9)},
+        {"width", format_number(10 * stop)},
+        {"period", format_number(20 * stop)},
+        {"step", format_number(stop / 2000)},
+        {"stop", format_number(stop, 9)}};
+    if (sweep.measure == Measure::delay) {
+        double input_threshold = sweep.input_rise ? thresholds.input_rise : thresholds.input_fall;
+        double output_threshold = sweep.output_rise ? thresholds.output_rise : thresholds.output_fall;
+        double lower = sweep.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+        double upper = sweep.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+        values["input_threshold"] = format_number(input_threshold * vdd, 9);
+        values["output_threshold"] = format_number(output_threshold * vdd, 9);
+        values["input_edge"] = sweep.input_rise ? "RISE" : "FALL";
+        values["output_edge"] = sweep.output_rise ? "RISE" : "FALL";
+        values["slew_from"] = format_number((sweep.output_rise ? lower : upper) * vdd, 9);
+        values["slew_to"] = format_number((sweep.output_rise ? upper : lower) * vdd, 9);
+        return spice::render_file(deck_path(setup, "delay_point.sp"), values);
+    }
+    return spice::render_file(deck_path(setup, "charge_point.sp"), values);
+}
+
+std::string render_sweep_deck(const Setup& setup, const Sweep& sweep, const std::string& points) {
+    auto values = common_values(setup);
+    std::string sources;
+    for (const auto& [pin, high] : sweep.state)
+        sources += "V_" + pin + " side_" + pin + " 0 " + level(setup, high) + "\n";
+    values["pin"] = sweep.pin;
+    values["edge"] = sweep.input_rise ? "rise" : "fall";
+    values["state"] = sweep.state.empty() ? "none" : state_text(sweep.state);
+    values["side_sources"] = sources;
+    values["start_level"] = level(setup, !sweep.input_rise);
+    values["end_level"] = level(setup, sweep.input_rise);
+    values["connections"] = connections(setup, sweep.pin, "side_");
+    values["points"] = points;
+    return spice::render_file(deck_path(setup, "transition.sp"), values);
+}
+
+std::string job_tag(const Setup& setup, const Sweep& sweep) {
+    std::string tag = setup.cell.name + "_" + setup.corner.name + "_" + sweep.pin + "_" +
+                      (sweep.input_rise ? "rise" : "fall");
+    for (const auto& [pin, high] : sweep.state) tag += "_" + pin + (high ? "1" : "0");
+    return tag + (sweep.measure == Measure::charge ? "_charge" : "");
+}
+
+// Run the points of one sweep, with reruns on a doubled window.
+std::map<std::string, double> run_sweep(const Setup& setup, const Sweep& sweep, const std::vector<SweepPoint>& points) {
+    std::map<std::string, SweepPoint> by_id;
+    std::vector<WindowedPoint> windowed;
+    for (const auto& point : points) {
+        by_id[point.id] = point;
+        windowed.push_back({point.id, initial_stop(setup, sweep, point), point_names(point.id, sweep.measure)});
+    }
+    double final_level = sweep.output_rise ? setup.corner.vdd : 0;
+    std::string tag = job_tag(setup, sweep);
+
+    Simulate simulate = [&](const std::vector<WindowedPoint>& batch) {
+        // Render one job for every group of points
+        std::vector<spice::Job> jobs;
+        for (std::size_t first = 0; first < batch.size(); first += points_per_job) {
+            std::size_t last = std::min(batch.size(), first + points_per_job);
+            std::string rendered;
+            spice::Job job;
+            job.name = tag + "_" + batch[first].id;
+            for (std::size_t i = first; i < last; ++i) {
+                rendered += render_point(setup, sweep, by_id.at(batch[i].id), batch[i].stop);
+                for (const auto& name : batch[i].names) job.expected.push_back(name);
+                job.expected.push_back("settle_" + batch[i].id);
+            }
+            job.deck = render_sweep_deck(setup, sweep, rendered);
+            jobs.push_back(job);
+        }
+
+        // Keep the values of settled points
+        std::map<std::string, double> values;
+        for (const auto& result : setup.runner->run(jobs)) {
+            if (!result.error.empty()) throw Error("ngspice job " + result.name + " failed: " + result.error);
+            for (const auto& point : batch) {
+                auto settle = result.values.find("settle_" + point.id);
+                if (settle == result.values.end()) continue;
+                if (std::fabs(settle->second - final_level) > settle_fraction * setup.corner.vdd) continue;
+                for (const auto& name : point.names) {
+                    auto found = result.values.find(name);
+                    if (found != result.values.end()) values[name] = found->second;
+                }
+            }
+        }
+        return values;
+    };
+    return run_with_reruns(windowed, simulate);
+}
+
+bool output_rises(const Arc& arc, bool input_rise) {
+    if (arc.sense == Sense::non_unate) throw Error("arc of " + arc.pin + " is not unate");
+    return arc.sense == Sense::positive_unate ? input_rise : !input_rise;
+}
+
+std::string point_id(std::size_t slew_index, std::size_t load_index) {
+    return "p" + std::to_string(slew_index) + "_" + std::to_string(load_index);
+}
+
+// Delays and slews of one arc over the points, for one input edge.
+std::map<std::string, double> sweep_delays(const Setup& setup, const Arc& arc, const PinState& state, bool input_rise,
+                                           const Grid& grid, const std::vector<std::pair<size_t, size_t>>& indices,
+                                           double expected_slew) {
+    Sweep sweep;
+    sweep.pin = arc.pin;
+    sweep.state = state;
+    sweep.input_rise = input_rise;
+    sweep.output_rise = output_rises(arc, input_rise);
+    sweep.expected_slew = expected_slew;
+    std::vector<SweepPoint> points;
+    for (const auto& [i, j] : indices) points.push_back({point_id(i, j), grid.slews[i], grid.loads[j]});
+    return run_sweep(setup, sweep, points);
+}
+
+liberty::Table make_table(const Grid& grid, const std::map<std::string, double>& values, const std::string& prefix,
+                          double scale) {
+    liberty::Table table;
+    table.index_1 = grid.slews;
+    table.index_2 = grid.loads;
+    for (size_t i = 0; i < grid.slews.size(); ++i)
+        for (size_t j = 0; j < grid.loads.size(); ++j)
+            table.values.push_back(values.at(prefix + point_id(i, j)) * scale);
+    return table;
+}
+
+}  // namespace
+
+double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew) {
+    double lower = rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    return slew * thresholds.slew_derate / (upper - lower);
+}
+
+Setup make_setup(const std::string& project_root, const std::string& cell, const std::string& corner,
+                 spice::Runner& runner) {
+    Setup setup;
+    setup.project_root = project_root;
+    setup.corner = find_corner(read_corners(project_root + "/corners/corners.table"), corner);
+    setup.cell = find_cell(read_cells(project_root + "/cells/cells.table"), cell);
+    setup.kit = kit_paths();
+    setup.header = liberty::read_kit_header(setup.kit.liberty(setup.corner.kit_liberty));
+    setup.ports = subckt_ports(setup.kit.cell_netlist(), cell);
+    setup.runner = &runner;
+    return setup;
+}
+
+void check_function_levels(const CellSpec& cell, double vdd, const std::vector<PinState>& vectors,
+                           const std::vector<double>& output_volts) {
+    if (vectors.size() != output_volts.size()) throw Error(cell.name + ": function proof has missing vectors");
+    for (size_t i = 0; i < vectors.size(); ++i) {
+        double volts = output_volts[i];
+        bool expected = cell.function.evaluate(vectors[i]);
+        std::string where = cell.name + " at " + state_text(vectors[i]);
+        if (volts > 0.9 * vdd) {
+            if (!expected) throw Error(where + ": output is high, the function says low");
+        } else if (volts < 0.1 * vdd) {
+            if (expected) throw Error(where + ": output is low, the function says high");
+        } else {
+            throw Error(where + ": output at " + format_number(volts, 4) + " V is not within 10% of a rail");
+        }
+    }
+}
+
+void prove_function(const Setup& setup) {
+    const auto& inputs = setup.cell.inputs;
+    std::vector<PinState> vectors;
+    std::string rendered;
+    spice::Job job;
+    job.name = setup.cell.name + "_" + setup.corner.name + "_function";
+
+    // Render one operating point per input vector
+    for (unsigned code = 0; code < (1u << inputs.size()); ++code) {
+        PinState state;
+        std::string alters;
+        for (size_t bit = 0; bit < inputs.size(); ++bit) {
+            bool high = (code >> bit) & 1u;
+            state[inputs[bit]] = high;
+            alters += "alter v_" + to_lower(inputs[bit]) + " dc = " + level(setup, high) + "\n";
+        }
+        std::string id = std::to_string(code);
+        rendered += spice::render_file(deck_path(setup, "function_vector.sp"),
+                                       {{"id", id}, {"state", state_text(state)}, {"alters", alters}});
+        job.expected.push_back("output_" + id);
+        vectors.push_back(state);
+    }
+    auto values = common_values(setup);
+    std::string sources;
+    for (const auto& pin : inputs) sources += "V_" + pin + " in_" + pin + " 0 0\n";
+    values["input_sources"] = sources;
+    values["connections"] = connections(setup, "", "in_");
+    values["vectors"] = rendered;
+    job.deck = spice::render_file(deck_path(setup, "function.sp"), values);
+
+    auto results = setup.runner->run({job});
+    const auto& result = results.at(0);
+    if (!result.ok)
+        throw Error("function proof of " + setup.cell.name + " failed to run: " +
+                    (result.error.empty() ? "missing results" : result.error));
+    std::vector<double> volts;
+    for (size_t i = 0; i < vectors.size(); ++i) volts.push_back(result.values.at("output_" + std::to_string(i)));
+    check_function_levels(setup.cell, setup.corner.vdd, vectors, volts);
+    std::cerr << "function of " << setup.cell.name << " at " << setup.corner.name << " holds over "
+              << vectors.size() << " vectors\n";
+}
+
+Grid find_grid(const Setup& setup, int slew_points, int load_points) {
+    constexpr double first_slew = 5e-12;
+    constexpr double first_load = 0.5e-15;
+    double largest = 0;
+
+    // Probe the output slew at the maximum load, from the fastest input and again from that slew
+    double input_slew = first_slew;
+    for (int pass = 0; pass < 2; ++pass) {
+        double pass_largest = 0;
+        for (const auto& arc : find_arcs(setup.cell)) {
+            if (arc.state_dependent) throw Error(setup.cell.name + ": state-dependent arcs are not built yet");
+            for (bool input_rise : {true, false}) {
+                Grid probe;
+                probe.slews = {input_slew};
+                probe.loads = {setup.cell.max_capacitance};
+                auto values = sweep_delays(setup, arc, arc.states.front(), input_rise, probe, {{0, 0}}, 1e-9);
+                pass_largest = std::max(pass_largest, values.at("slew_" + point_id(0, 0)));
+            }
+        }
+        largest = std::max(largest, pass_largest);
+        input_slew = pass_largest;
+    }
+
+    Grid grid;
+    grid.largest_output_slew = largest;
+    grid.slews = log_spaced(first_slew, largest, slew_points);
+    grid.loads = log_spaced(first_load, setup.cell.max_capacitance, load_points);
+    return grid;
+}
+
+CellResult characterise(const Setup& setup, const Grid& grid) {
+    CellResult result;
+    liberty::Cell& model = result.model;
+    model.name = setup.cell.name;
+
+    // Area and pins from the LEF
+    LefMacro macro = read_lef_macro(setup.kit.cell_lef(), setup.cell.name);
+    model.area = macro.width * macro.height;
+    for (const auto& pin : setup.cell.inputs)
+        if (std::find(macro.pins.begin(), macro.pins.end(), pin) == macro.pins.end())
+            throw Error(setup.cell.name + ": LEF has no pin " + pin);
+
+    std::vector<std::pair<size_t, size_t>> all_points;
+    for (size_t i = 0; i < grid.slews.size(); ++i)
+        for (size_t j = 0; j < grid.loads.size(); ++j) all_points.push_back({i, j});
+
+    liberty::Pin output;
+    output.name = setup.cell.output;
+    output.direction = "output";
+    output.function = setup.cell.function.text();
+    output.max_capacitance = setup.cell.max_capacitance;
+
+    std::vector<liberty::Pin> inputs;
+    for (const auto& arc : find_arcs(setup.cell)) {
+        if (arc.state_dependent) throw Error(setup.cell.name + ": state-dependent arcs are not built yet");
+        ArcReport report;
+        report.arc = arc;
+
+        // Choose the slowest side state on the coarse points
+        std::size_t chosen = 0;
+        if (arc.states.size() > 1) {
+            std::vector<std::vector<double>> delays;
+            for (const auto& state : arc.states) {
+                std::vector<double> sums;
+                for (bool input_rise : {true, false}) {
+                    auto values = sweep_delays(setup, arc, state, input_rise, grid, coarse_points(grid),
+                                               grid.largest_output_slew);
+                    for (const auto& [i, j] : coarse_points(grid)) sums.push_back(values.at("delay_" + point_id(i, j)));
+                }
+                delays.push_back(sums);
+            }
+            chosen = slowest(delays);
+            for (size_t k = 0; k < arc.states.size(); ++k) {
+                double sum = 0;
+                for (double delay : delays[k]) sum += delay;
+                report.candidates.push_back(state_text(arc.states[k]) + " sum " + format_number(sum * 1e9) + " ns");
+            }
+        } else {
+            report.candidates.push_back(arc.states.front().empty() ? "none" : state_text(arc.states.front()));
+        }
+        report.state = arc.states[chosen];
+
+        // Simulate the chosen state on the full grid
+        liberty::Timing timing;
+        timing.related_pin = arc.pin;
+        timing.timing_sense = sense_name(arc.sense);
+        for (bool input_rise : {true, false}) {
+            auto values = sweep_delays(setup, arc, report.state, input_rise, grid, all_points, grid.largest_output_slew);
+            bool rise = output_rises(arc, input_rise);
+            double derate = setup.header.thresholds.slew_derate;
+            (rise ? timing.cell_rise : timing.cell_fall) = make_table(grid, values, "delay_", 1.0);
+            (rise ? timing.rise_transition : timing.fall_transition) = make_table(grid, values, "slew_", 1.0 / derate);
+        }
+        output.timings.push_back(timing);
+
+        // Measure pin capacitance as charge over swing
+        liberty::Pin input;
+        input.name = arc.pin;
+        input.direction = "input";
+        input.max_transition = grid.slews.back();
+        size_t middle_slew = grid.slews.size() / 2;
+        size_t middle_load = grid.loads.size() / 2;
+        for (bool input_rise : {true, false}) {
+            Sweep sweep;
+            sweep.pin = arc.pin;
+            sweep.state = report.state;
+            sweep.input_rise = input_rise;
+            sweep.output_rise = output_rises(arc, input_rise);
+            sweep.measure = Measure::charge;
+            sweep.expected_slew = grid.largest_output_slew;
+            auto values = run_sweep(setup, sweep,
+                                    {{"c", grid.slews[middle_slew], grid.loads[middle_load]}});
+            // The source current is negative while it charges the pin.
+            double charge = input_rise ? -values.at("charge_c") : values.at("charge_c");
+            if (!(charge > 0))
+                throw Error(setup.cell.name + " pin " + arc.pin + ": charge into the pin has the wrong sign");
+            (input_rise ? input.rise_capacitance : input.fall_capacitance) = charge / setup.corner.vdd;
+        }
+        inputs.push_back(input);
+        result.arcs.push_back(report);
+        std::cerr << "characterised " << setup.cell.name << " " << arc.pin << " at " << setup.corner.name << "\n";
+    }
+    model.pins = inputs;
+    model.pins.push_back(output);
+    return result;
+}
+
+std::string characterisation_report(const Setup& setup, const Grid& grid, const CellResult& result,
+                                    const std::string& generated_by) {
+    std::ostringstream out;
+    out << "# Characterisation report of " << setup.cell.name << " at " << setup.corner.name << ".\n";
+    out << "# Generated by " << generated_by << ". Do not edit.\n";
+    out << "corner " << setup.corner.name << " " << setup.corner.model_section << " "
+        << format_number(setup.corner.vdd) << " V " << format_number(setup.corner.temperature) << " C\n";
+    out << "kit_header " << setup.corner.kit_liberty << "\n";
+    out << "input_transition_ns";
+    for (double slew : grid.slews) out << ' ' << format_number(slew * 1e9);
+    out << "\noutput_capacitance_pF";
+    for (double load : grid.loads) out << ' ' << format_number(load * 1e12);
+    out << "\n";
+    for (const auto& arc : result.arcs) {
+        out << "arc " << arc.arc.pin << " -> " << setup.cell.output << " " << sense_name(arc.arc.sense)
+            << " state " << (arc.state.empty() ? "none" : state_text(arc.state)) << "\n";
+        for (const auto& candidate : arc.candidates) out << "  candidate " << candidate << "\n";
+    }
+    return out.str();
+}
+
+}  // namespace gupi::charz

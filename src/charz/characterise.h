@@ -1,0 +1,62 @@
+// Cell characterisation
+#pragma once
+
+#include "charz/arcs.h"
+#include "charz/grid.h"
+#include "charz/kit.h"
+#include "charz/tables.h"
+#include "charz/window.h"
+#include "liberty/header.h"
+#include "liberty/model.h"
+#include "spice/runner.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace gupi::charz {
+
+// Everything one cell at one corner needs.
+struct Setup {
+    std::string project_root;   // decks/ lie here
+    Corner corner;
+    CellSpec cell;
+    liberty::KitHeader header;
+    KitPaths kit;
+    std::vector<std::string> ports;   // subckt port order
+    spice::Runner* runner = nullptr;
+};
+
+Setup make_setup(const std::string& project_root, const std::string& cell, const std::string& corner,
+                 spice::Runner& runner);
+
+// Prove the function by a DC run over every input vector; throws when the netlist disagrees.
+void prove_function(const Setup& setup);
+// Compare measured output levels with the function; throws naming the first vector that disagrees.
+void check_function_levels(const CellSpec& cell, double vdd, const std::vector<PinState>& vectors,
+                           const std::vector<double>& output_volts);
+
+// Find the grid: probe the largest output slew at the maximum capacitance, then space both axes.
+Grid find_grid(const Setup& setup, int slew_points, int load_points);
+
+struct ArcReport {
+    Arc arc;
+    PinState state;   // the side state simulated on the full grid
+    std::vector<std::string> candidates;   // every sensitising state with its coarse delay sum
+};
+
+struct CellResult {
+    liberty::Cell model;
+    std::vector<ArcReport> arcs;
+};
+
+CellResult characterise(const Setup& setup, const Grid& grid);
+
+// The report that records the grid and the chosen side state of every arc.
+std::string characterisation_report(const Setup& setup, const Grid& grid, const CellResult& result,
+                                    const std::string& generated_by);
+
+// Full input ramp for a library slew, by the edge's slew thresholds and derate.
+double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew);
+
+}  // namespace gupi::charz

@@ -1,0 +1,27 @@
+// Characterisation grid
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace gupi::charz {
+
+// The recorded grid of one cell at one corner, in seconds and farads.
+struct Grid {
+    std::vector<double> slews;
+    std::vector<double> loads;
+    double largest_output_slew = 0;   // at the cell's maximum capacitance, from the probe run
+};
+
+// n points from first to last, equally spaced in the logarithm.
+std::vector<double> log_spaced(double first, double last, int count);
+
+Grid read_grid(const std::string& path);
+// The grid file in library-neutral units (ns and pF), with a generated-by line.
+std::string grid_text(const Grid& grid, const std::string& cell, const std::string& corner,
+                      const std::string& generated_by);
+
+// The centre and the four corners of the grid, as index pairs.
+std::vector<std::pair<std::size_t, std::size_t>> coarse_points(const Grid& grid);
+
+}  // namespace gupi::charz

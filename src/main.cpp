@@ -1,0 +1,189 @@
+// The gupi command
+#include "charz/characterise.h"
+#include "liberty/header.h"
+#include "liberty/model.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "verify/pending.h"
+#include "util/text.h"
+
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage: gupi COMMAND [options]\n"
+    "\n"
+    "  grid --cell CELL --corner CORNER [--points N]   find the grid and write grids/CORNER/CELL.grid\n"
+    "  characterise --cell CELL --corner CORNER --out DIR\n"
+    "                                                  write DIR/CORNER/CELL.lib and its report\n"
+    "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
+    "  header LIB                                      print the thresholds and units of a kit Liberty\n"
+    "  pending FILE                                    print the pending list; fail if an accuracy gate stands on it\n"
+    "\n"
+    "Simulation options:\n"
+    "  --jobs N          workers in the pool (default 1)\n"
+    "  --launcher TEXT   prefix for every ngspice job, such as 'srun -n1 -c1'\n"
+    "  --no-cache        simulate even where build/cache has the result\n"
+    "  --root DIR        project root holding decks/, cells/, corners/ and grids/ (default .)\n";
+
+struct Arguments {
+    std::map<std::string, std::string> options;
+    std::vector<std::string> positional;
+    bool flag(const std::string& name) const { return options.count(name) > 0; }
+    std::string get(const std::string& name, const std::string& fallback = "") const {
+        auto found = options.find(name);
+        if (found != options.end()) return found->second;
+        if (fallback.empty()) throw gupi::Error("missing option --" + name);
+        return fallback;
+    }
+};
+
+Arguments parse_arguments(int argc, char** argv, int first) {
+    Arguments arguments;
+    for (int i = first; i < argc; ++i) {
+        std::string word = argv[i];
+        if (gupi::starts_with(word, "--")) {
+            std::string name = word.substr(2);
+            if (name == "no-cache") {
+                arguments.options[name] = "1";
+            } else {
+                if (i + 1 >= argc) throw gupi::Error("option " + word + " needs a value");
+                arguments.options[name] = argv[++i];
+            }
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    return arguments;
+}
+
+gupi::spice::RunnerOptions runner_options(const Arguments& arguments) {
+    gupi::spice::RunnerOptions options;
+    options.workers = static_cast<int>(gupi::parse_number(arguments.get("jobs", "1"), "--jobs"));
+    if (options.workers < 1) throw gupi::Error("--jobs must be at least 1");
+    options.launcher = gupi::split_whitespace(arguments.get("launcher", " "));
+    options.use_cache = !arguments.flag("no-cache");
+    std::string root = arguments.get("root", ".");
+    options.run_root = root + "/build/runs";
+    options.cache_root = root + "/build/cache";
+    options.environment = gupi::spice::environment_from_process();
+    return options;
+}
+
+int run_grid(const Arguments& arguments) {
+    std::string root = arguments.get("root", ".");
+    std::string cell = arguments.get("cell");
+    std::string corner = arguments.get("corner");
+    int points = static_cast<int>(gupi::parse_number(arguments.get("points", "10"), "--points"));
+    gupi::spice::Runner runner(runner_options(arguments));
+    auto setup = gupi::charz::make_setup(root, cell, corner, runner);
+    gupi::charz::prove_function(setup);
+    auto grid = gupi::charz::find_grid(setup, points, points);
+    std::string generated_by = "gupi grid --cell " + cell + " --corner " + corner + " --points " + std::to_string(points);
+    std::string path = root + "/grids/" + corner + "/" + cell + ".grid";
+    gupi::write_file(path, gupi::charz::grid_text(grid, cell, corner, generated_by));
+    std::cerr << "wrote " << path << "\n";
+    return 0;
+}
+
+int run_characterise(const Arguments& arguments) {
+    std::string root = arguments.get("root", ".");
+    std::string cell = arguments.get("cell");
+    std::string corner = arguments.get("corner");
+    std::string out = arguments.get("out");
+    gupi::spice::Runner runner(runner_options(arguments));
+    auto setup = gupi::charz::make_setup(root, cell, corner, runner);
+    auto grid = gupi::charz::read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
+
+    gupi::charz::prove_function(setup);
+    auto result = gupi::charz::characterise(setup, grid);
+
+    std::string generated_by = "gupi characterise --cell " + cell + " --corner " + corner + " (make lib)";
+    gupi::liberty::Conditions conditions;
+    conditions.name = corner;
+    conditions.voltage = setup.corner.vdd;
+    conditions.temperature = setup.corner.temperature;
+    std::string library = gupi::liberty::write_cell_library("gupi_" + corner + "_" + cell, setup.header, conditions,
+                                                            result.model, generated_by);
+    std::string base = out + "/" + corner + "/" + cell;
+    gupi::write_file(base + ".lib", library);
+    gupi::write_file(base + ".report", gupi::charz::characterisation_report(setup, grid, result, generated_by));
+    std::cerr << "wrote " << base << ".lib\n";
+    return 0;
+}
+
+int run_merge(const Arguments& arguments) {
+    std::string name = arguments.get("name");
+    std::string out = arguments.get("out");
+    if (arguments.positional.empty()) throw gupi::Error("merge: no libraries given");
+    gupi::write_file(out, gupi::liberty::merge_libraries(arguments.positional, name, "gupi merge (make merge)"));
+    std::cerr << "wrote " << out << " from " << arguments.positional.size() << " libraries\n";
+    return 0;
+}
+
+int run_header(const Arguments& arguments) {
+    if (arguments.positional.size() != 1) throw gupi::Error("header: give one Liberty file");
+    auto header = gupi::liberty::read_kit_header(arguments.positional[0]);
+    const auto& t = header.thresholds;
+    std::cout << "input_threshold_pct_rise = " << t.input_rise * 100 << "\n"
+              << "input_threshold_pct_fall = " << t.input_fall * 100 << "\n"
+              << "output_threshold_pct_rise = " << t.output_rise * 100 << "\n"
+              << "output_threshold_pct_fall = " << t.output_fall * 100 << "\n"
+              << "slew_lower_threshold_pct_rise = " << t.slew_lower_rise * 100 << "\n"
+              << "slew_upper_threshold_pct_rise = " << t.slew_upper_rise * 100 << "\n"
+              << "slew_lower_threshold_pct_fall = " << t.slew_lower_fall * 100 << "\n"
+              << "slew_upper_threshold_pct_fall = " << t.slew_upper_fall * 100 << "\n"
+              << "slew_derate_from_library = " << t.slew_derate << "\n"
+              << "time_unit = " << header.units.time.text << "\n"
+              << "capacitive_load_unit = " << header.units.capacitance.text << "\n"
+              << "voltage_unit = " << header.units.voltage.text << "\n"
+              << "current_unit = " << header.units.current.text << "\n"
+              << "pulling_resistance_unit = " << header.units.resistance.text << "\n"
+              << "leakage_power_unit = " << header.units.leakage_power.text << "\n";
+    return 0;
+}
+
+int run_pending(const Arguments& arguments) {
+    if (arguments.positional.size() != 1) throw gupi::Error("pending: give the pending file");
+    const std::string& path = arguments.positional[0];
+    auto rows = gupi::verify::read_pending(gupi::read_file(path), path);
+    int accuracy = 0;
+    std::cout << "pending: " << rows.size() << " rows in " << path << "\n";
+    for (const auto& row : rows) {
+        bool gate = gupi::verify::is_accuracy_row(row);
+        accuracy += gate;
+        std::cout << (gate ? "  ACCURACY GATE " : "  ") << row.key << "  " << row.reason << "\n";
+    }
+    if (accuracy) {
+        std::cerr << "gupi: error: " << accuracy << " accuracy gate(s) stand on the pending list\n";
+        return 1;
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2 || std::string(argv[1]) == "--help" || std::string(argv[1]) == "help") {
+        std::cout << usage;
+        return argc < 2 ? 2 : 0;
+    }
+    std::string command = argv[1];
+    try {
+        Arguments arguments = parse_arguments(argc, argv, 2);
+        if (command == "grid") return run_grid(arguments);
+        if (command == "characterise") return run_characterise(arguments);
+        if (command == "merge") return run_merge(arguments);
+        if (command == "header") return run_header(arguments);
+        if (command == "pending") return run_pending(arguments);
+        std::cerr << "gupi: unknown command " << command << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "gupi: error: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,2 @@
+* Local include
+.param local = 1

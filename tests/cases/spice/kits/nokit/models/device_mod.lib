@@ -1,0 +1,2 @@
+* Device model
+.inc device_parm.lib

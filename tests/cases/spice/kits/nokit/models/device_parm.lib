@@ -1,0 +1,2 @@
+* Device parameters
+.param device_width = 1u

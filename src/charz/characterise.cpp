@@ -81,35 +81,28 @@ double initial_stop(const Setup& setup, const Sweep& sweep, const SweepPoint& po
     return ramp_start + ramp + 5 * expected + 0.3e-9;
 }
 
+std::map<std::string, std::string> point_values(const std::string& id, double slew, double load, double stop,
+                                                bool input_rise, double vdd, const liberty::Thresholds& thresholds) {
+    double ramp = ramp_time(thresholds, input_rise, slew);
+    return {{"id", id},
+            {"slew", format_number(slew)},
+            {"load", format_number(load)},
+            {"start_level", input_rise ? "0" : format_number(vdd)},
+            {"end_level", input_rise ? format_number(vdd) : "0"},
+            {"ramp_start", format_number(ramp_start)},
+            {"ramp", format_number(ramp, 9)},
+            {"width", format_number(10 * stop)},
+            {"period", format_number(20 * stop)},
+            {"step", format_number(stop / 2000)},
+            {"stop", format_number(stop, 9)}};
+}
+
 std::string render_point(const Setup& setup, const Sweep& sweep, const SweepPoint& point, double stop) {
-    const auto& thresholds = setup.header.thresholds;
-    double vdd = setup.corner.vdd;
-    double ramp = ramp_time(thresholds, sweep.input_rise, point.slew);
-    std::map<std::string, std::string> values{
-        {"id", point.id},
-        {"slew", format_number(point.slew)},
-        {"load", format_number(point.load)},
-        {"start_level", level(setup, !sweep.input_rise)},
-        {"end_level", level(setup, sweep.input_rise)},
-        {"ramp_start", format_number(ramp_start)},
-        {"ramp", format_number(ramp, 9)},
-        {"width", format_number(10 * stop)},
-        {"period", format_number(20 * stop)},
-        {"step", format_number(stop / 2000)},
-        {"stop", format_number(stop, 9)}};
-    if (sweep.measure == Measure::delay) {
-        double input_threshold = sweep.input_rise ? thresholds.input_rise : thresholds.input_fall;
-        double output_threshold = sweep.output_rise ? thresholds.output_rise : thresholds.output_fall;
-        double lower = sweep.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-        double upper = sweep.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
-        values["input_threshold"] = format_number(input_threshold * vdd, 9);
-        values["output_threshold"] = format_number(output_threshold * vdd, 9);
-        values["input_edge"] = sweep.input_rise ? "RISE" : "FALL";
-        values["output_edge"] = sweep.output_rise ? "RISE" : "FALL";
-        values["slew_from"] = format_number((sweep.output_rise ? lower : upper) * vdd, 9);
-        values["slew_to"] = format_number((sweep.output_rise ? upper : lower) * vdd, 9);
-        return spice::render_file(deck_path(setup, "delay_point.sp"), values);
-    }
+    if (sweep.measure == Measure::delay)
+        return render_delay_point(setup.project_root, setup.header.thresholds, setup.corner.vdd,
+                                  {point.id, point.slew, point.load, stop, sweep.input_rise, sweep.output_rise});
+    auto values = point_values(point.id, point.slew, point.load, stop, sweep.input_rise, setup.corner.vdd,
+                               setup.header.thresholds);
     return spice::render_file(deck_path(setup, "charge_point.sp"), values);
 }
 
@@ -219,6 +212,22 @@ liberty::Table make_table(const Grid& grid, const std::map<std::string, double>&
 }
 
 }  // namespace
+
+std::string render_delay_point(const std::string& project_root, const liberty::Thresholds& thresholds, double vdd,
+                               const DelayPoint& point) {
+    auto values = point_values(point.id, point.slew, point.load, point.stop, point.input_rise, vdd, thresholds);
+    double input_threshold = point.input_rise ? thresholds.input_rise : thresholds.input_fall;
+    double output_threshold = point.output_rise ? thresholds.output_rise : thresholds.output_fall;
+    double lower = point.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = point.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    values["input_threshold"] = format_number(input_threshold * vdd, 9);
+    values["output_threshold"] = format_number(output_threshold * vdd, 9);
+    values["input_edge"] = point.input_rise ? "RISE" : "FALL";
+    values["output_edge"] = point.output_rise ? "RISE" : "FALL";
+    values["slew_from"] = format_number((point.output_rise ? lower : upper) * vdd, 9);
+    values["slew_to"] = format_number((point.output_rise ? upper : lower) * vdd, 9);
+    return spice::render_file(project_root + "/decks/delay_point.sp", values);
+}
 
 double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew) {
     double lower = rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;

@@ -56,6 +56,16 @@ CellResult characterise(const Setup& setup, const Grid& grid);
 std::string characterisation_report(const Setup& setup, const Grid& grid, const CellResult& result,
                                     const std::string& generated_by);
 
+// One delay point of a sweep, rendered from decks/delay_point.sp. It prints delay_ID and slew_ID,
+// the slew as measured between the thresholds and not yet divided by the derate.
+struct DelayPoint {
+    std::string id;
+    double slew = 0, load = 0, stop = 0;
+    bool input_rise = true, output_rise = true;
+};
+std::string render_delay_point(const std::string& project_root, const liberty::Thresholds& thresholds, double vdd,
+                               const DelayPoint& point);
+
 // Full input ramp for a library slew, by the edge's slew thresholds and derate.
 double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew);
 

@@ -1,0 +1,112 @@
+// Delay point deck against a closed-form RC response
+#include "charz/characterise.h"
+#include "charz/kit.h"
+#include "liberty/header.h"
+#include "spice/runner.h"
+#include "spice/template.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <functional>
+
+namespace {
+
+using namespace gupi;
+
+constexpr double resistance = 10e3;
+constexpr double load = 10e-15;
+constexpr double tau = resistance * load;
+constexpr double vdd = 1.2;
+constexpr double ramp_start = 10e-12;   // where decks/delay_point.sp starts the ramp
+constexpr double slew = 100e-12;
+
+// Output of a ramp from v0 to v1 over ramp seconds through an RC.
+double rc_response(double time, double v0, double v1, double ramp) {
+    double u = time - ramp_start;
+    if (u <= 0) return v0;
+    double slope = (v1 - v0) / ramp;
+    if (u <= ramp) return v0 + slope * (u - tau * (1 - std::exp(-u / tau)));
+    double at_end = v1 - slope * tau * (1 - std::exp(-ramp / tau));
+    return v1 - (v1 - at_end) * std::exp(-(u - ramp) / tau);
+}
+
+// First time the response crosses a level, by bisection.
+double crossing(const std::function<double(double)>& wave, double level, bool rising) {
+    double low = 0, high = 5e-9;
+    for (int i = 0; i < 200; ++i) {
+        double middle = 0.5 * (low + high);
+        bool past = rising ? wave(middle) >= level : wave(middle) <= level;
+        (past ? high : low) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+class RcMeasurement : public ::testing::Test {
+protected:
+    void SetUp() override {
+        auto kit = charz::kit_paths();
+        header = liberty::read_kit_header(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
+        folder = std::filesystem::temp_directory_path() / ("gupi_rc_" + std::to_string(::getpid()));
+        std::filesystem::remove_all(folder);
+    }
+    void TearDown() override { std::filesystem::remove_all(folder); }
+
+    liberty::KitHeader header;
+    std::filesystem::path folder;
+};
+
+TEST_F(RcMeasurement, DelayAndSlewMatchTheClosedForm) {
+    const auto& thresholds = header.thresholds;
+    std::string points;
+    for (bool rise : {true, false}) {
+        charz::DelayPoint point;
+        point.id = rise ? "rise" : "fall";
+        point.slew = slew;
+        point.load = load;
+        point.stop = 3e-9;
+        point.input_rise = rise;
+        point.output_rise = rise;
+        points += charz::render_delay_point(GUPI_SOURCE_DIR, thresholds, vdd, point);
+    }
+    spice::Job job;
+    job.name = "ramp_rc";
+    job.deck = spice::render_file(std::string(GUPI_SOURCE_DIR) + "/tests/cases/charz/ramp_rc.sp",
+                                  {{"resistance", "10k"}, {"points", points}});
+    job.expected = {"delay_rise", "slew_rise", "delay_fall", "slew_fall"};
+
+    spice::RunnerOptions options;
+    options.run_root = (folder / "runs").string();
+    options.cache_root = (folder / "cache").string();
+    options.use_cache = false;
+    options.environment = spice::environment_from_process();
+    auto results = spice::Runner(options).run({job});
+    ASSERT_TRUE(results.at(0).ok) << results.at(0).error;
+
+    for (bool rise : {true, false}) {
+        std::string edge = rise ? "rise" : "fall";
+        double v0 = rise ? 0 : vdd, v1 = rise ? vdd : 0;
+        double ramp = charz::ramp_time(thresholds, rise, slew);
+        auto wave = [&](double time) { return rc_response(time, v0, v1, ramp); };
+        auto input = [&](double time) {
+            double u = std::min(std::max(time - ramp_start, 0.0), ramp);
+            return v0 + (v1 - v0) * u / ramp;
+        };
+        double input_level = (rise ? thresholds.input_rise : thresholds.input_fall) * vdd;
+        double output_level = (rise ? thresholds.output_rise : thresholds.output_fall) * vdd;
+        double lower = (rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) * vdd;
+        double upper = (rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) * vdd;
+        double delay = crossing(wave, output_level, rise) - crossing(input, input_level, rise);
+        double slew_time = std::fabs(crossing(wave, upper, rise) - crossing(wave, lower, rise));
+
+        double measured_delay = results[0].values.at("delay_" + edge);
+        double measured_slew = results[0].values.at("slew_" + edge);
+        std::printf("%s: delay %.3f ps (closed form %.3f), slew %.3f ps (closed form %.3f)\n", edge.c_str(),
+                    measured_delay * 1e12, delay * 1e12, measured_slew * 1e12, slew_time * 1e12);
+        EXPECT_NEAR(measured_delay, delay, 0.01 * delay) << edge;
+        EXPECT_NEAR(measured_slew, slew_time, 0.01 * slew_time) << edge;
+    }
+}
+
+}  // namespace

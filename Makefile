@@ -10,7 +10,7 @@ BUILD   := build/cmake
 GUPI    := $(BUILD)/gupi
 SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
 
-.PHONY: all build test grid lib charz merge signoff check clean
+.PHONY: all build test grid lib charz merge midpoints signoff check clean
 
 # Run the main job: characterise the cells and merge one library a corner
 all: charz merge
@@ -47,6 +47,12 @@ merge: build
 	for corner in $(CORNERS); do \
 	  $(GUPI) merge --name gupi_$$corner --out build/lib/gupi_$$corner.lib $(MERGE_FROM)/$$corner/*.lib || exit 1; \
 	done
+
+# Simulate the centre of every grid cell against the characterised tables (outside CI)
+midpoints: build
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(GUPI) midpoints --cell $$cell --corner $$corner $(SIM) 2>/dev/null || exit 1; \
+	done; done
 
 signoff:
 	signoff run signoff/gupi.toml

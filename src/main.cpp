@@ -20,6 +20,7 @@ const char* usage =
     "  grid --cell CELL --corner CORNER [--points N]   find the grid and write grids/CORNER/CELL.grid\n"
     "  characterise --cell CELL --corner CORNER --out DIR\n"
     "                                                  write DIR/CORNER/CELL.lib and its report\n"
+    "  midpoints --cell CELL --corner CORNER            simulate every grid cell's centre against the tables\n"
     "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
     "  header LIB                                      print the thresholds and units of a kit Liberty\n"
     "  pending FILE                                    print the pending list; fail if an accuracy gate stands on it\n"
@@ -116,6 +117,29 @@ int run_characterise(const Arguments& arguments) {
     return 0;
 }
 
+int run_midpoints(const Arguments& arguments) {
+    std::string root = arguments.get("root", ".");
+    std::string cell = arguments.get("cell");
+    std::string corner = arguments.get("corner");
+    gupi::spice::Runner runner(runner_options(arguments));
+    auto setup = gupi::charz::make_setup(root, cell, corner, runner);
+    auto grid = gupi::charz::read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
+    auto result = gupi::charz::characterise(setup, grid);
+    auto rows = gupi::charz::midpoint_scan(setup, grid, result);
+    double worst = 0;
+    std::cout << "midpoint scan of " << cell << " at " << corner << ": " << rows.size() << " points\n";
+    std::cout << "table  slew_ps  load_fF  table_ps  ngspice_ps  share_of_bound\n";
+    for (const auto& row : gupi::charz::worst_by_table(rows)) {
+        std::cout << row.table << "  " << gupi::format_number(row.slew * 1e12, 4) << "  "
+                  << gupi::format_number(row.load * 1e15, 4) << "  " << gupi::format_number(row.table_value * 1e12, 5)
+                  << "  " << gupi::format_number(row.simulated * 1e12, 5) << "  "
+                  << gupi::format_number(row.share_of_bound, 3) << "\n";
+        worst = std::max(worst, row.share_of_bound);
+    }
+    std::cout << "worst share of the bound: " << gupi::format_number(worst, 3) << "\n";
+    return worst > 1 ? 1 : 0;
+}
+
 int run_merge(const Arguments& arguments) {
     std::string name = arguments.get("name");
     std::string out = arguments.get("out");
@@ -178,6 +202,7 @@ int main(int argc, char** argv) {
         if (command == "grid") return run_grid(arguments);
         if (command == "characterise") return run_characterise(arguments);
         if (command == "merge") return run_merge(arguments);
+        if (command == "midpoints") return run_midpoints(arguments);
         if (command == "header") return run_header(arguments);
         if (command == "pending") return run_pending(arguments);
         std::cerr << "gupi: unknown command " << command << "\n" << usage;

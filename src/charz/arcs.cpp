@@ -3,6 +3,8 @@
 
 #include "util/error.h"
 
+#include <cmath>
+
 namespace gupi::charz {
 
 std::string sense_name(Sense sense) {
@@ -57,6 +59,7 @@ std::size_t slowest(const std::vector<std::vector<double>>& delays) {
         if (delays[i].empty()) throw Error("side state " + std::to_string(i) + " has no delays");
         double sum = 0;
         for (double delay : delays[i]) sum += delay;
+        if (!std::isfinite(sum)) throw Error("side state " + std::to_string(i) + " has a delay that is not a number");
         if (i == 0 || sum > best_sum) {
             best = i;
             best_sum = sum;

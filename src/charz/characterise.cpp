@@ -455,4 +455,63 @@ std::string characterisation_report(const Setup& setup, const Grid& grid, const 
     return out.str();
 }
 
+double share_of_arc_bound(double table_value, double simulated) {
+    double allowed = std::max(0.05 * std::fabs(simulated), 2e-12);
+    return std::fabs(table_value - simulated) / allowed;
+}
+
+std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, const CellResult& result) {
+    const liberty::Pin* output = nullptr;
+    for (const auto& pin : result.model.pins)
+        if (pin.direction == "output") output = &pin;
+    if (!output) throw Error(setup.cell.name + ": the model has no output pin");
+
+    // Centre of every grid cell
+    std::vector<std::pair<size_t, size_t>> indices;
+    Grid centres;
+    for (size_t i = 0; i + 1 < grid.slews.size(); ++i) centres.slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
+    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) centres.loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
+    for (size_t i = 0; i < centres.slews.size(); ++i)
+        for (size_t j = 0; j < centres.loads.size(); ++j) indices.push_back({i, j});
+
+    std::vector<MidpointError> rows;
+    for (const auto& report : result.arcs) {
+        const liberty::Timing* timing = nullptr;
+        for (const auto& candidate : output->timings)
+            if (candidate.related_pin == report.arc.pin) timing = &candidate;
+        if (!timing) throw Error(setup.cell.name + ": no timing for " + report.arc.pin);
+
+        for (bool input_rise : {true, false}) {
+            auto values = sweep_delays(setup, report.arc, report.state, input_rise, centres, indices,
+                                       grid.largest_output_slew);
+            bool rise = output_rises(report.arc, input_rise);
+            const liberty::Table& delay = rise ? timing->cell_rise : timing->cell_fall;
+            const liberty::Table& slew = rise ? timing->rise_transition : timing->fall_transition;
+            std::string arc_name = report.arc.pin + "->" + setup.cell.output;
+            for (const auto& [i, j] : indices) {
+                double x = centres.slews[i], y = centres.loads[j];
+                double simulated_delay = values.at("delay_" + point_id(i, j));
+                double simulated_slew = values.at("slew_" + point_id(i, j)) / setup.header.thresholds.slew_derate;
+                double table_delay = liberty::lookup(delay, x, y).value;
+                double table_slew = liberty::lookup(slew, x, y).value;
+                rows.push_back({arc_name + (rise ? " cell_rise" : " cell_fall"), x, y, table_delay, simulated_delay,
+                                share_of_arc_bound(table_delay, simulated_delay)});
+                rows.push_back({arc_name + (rise ? " rise_transition" : " fall_transition"), x, y, table_slew,
+                                simulated_slew, share_of_arc_bound(table_slew, simulated_slew)});
+            }
+        }
+    }
+    return rows;
+}
+
+std::vector<MidpointError> worst_by_table(const std::vector<MidpointError>& rows) {
+    std::vector<MidpointError> worst;
+    for (const auto& row : rows) {
+        auto found = std::find_if(worst.begin(), worst.end(), [&](const MidpointError& kept) { return kept.table == row.table; });
+        if (found == worst.end()) worst.push_back(row);
+        else if (row.share_of_bound > found->share_of_bound) *found = row;
+    }
+    return worst;
+}
+
 }  // namespace gupi::charz

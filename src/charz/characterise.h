@@ -70,3 +70,24 @@ std::string render_delay_point(const std::string& project_root, const liberty::T
 double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew);
 
 }  // namespace gupi::charz
+
+namespace gupi::charz {
+
+// Interpolation error of one table at one point between its grid points.
+struct MidpointError {
+    std::string table;      // such as "A->X cell_rise"
+    double slew = 0, load = 0;
+    double table_value = 0, simulated = 0;
+    double share_of_bound = 0;   // error over the larger of 5% and 2 ps
+};
+
+// The share of the arc bound that an interpolated value uses: error over the larger of 5% and 2 ps.
+double share_of_arc_bound(double table_value, double simulated);
+
+// Simulate the centre of every grid cell of every table and compare it with bilinear interpolation.
+std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, const CellResult& result);
+
+// The worst row of each table, by share of the bound.
+std::vector<MidpointError> worst_by_table(const std::vector<MidpointError>& rows);
+
+}  // namespace gupi::charz

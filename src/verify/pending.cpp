@@ -32,6 +32,7 @@ std::vector<PendingRow> read_pending(const std::string& text, const std::string&
 
 bool is_accuracy_row(const PendingRow& row) {
     auto parts = split(row.key, ':');
+    if (parts.size() < 2) throw Error("pending key '" + row.key + "' is not NAME:CHECK");
     const std::string& check = parts[1];
     if (check == "arcs" || check == "reference") return true;
 

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of gupi was reviewed before design work began. This table holds each failing case that the review found, its severity, the fix that the design takes, and the test or run that covers it in this repository. A row whose cover is not built yet says so, and its part stands on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover in this repository
+   * - 1
+     - sg13g2_buf_8 drives 2 mm of minimum-width Metal1 at ss or ff. A plain ramp at Ceff through one Elmore pole puts the sink 14% to 18% early and its slew 42% low. With the pi model's capacitances swapped the error falls to 3%, so that fault would pass.
+     - high
+     - The Thevenin driver drives the pi model for the pin waveform, and each sink is that waveform through its Elmore pole. The pi swap is caught at the driver pin, on a net where the clean item passes.
+     - Not built yet. The stage proof, the model playback and the pi swap fault stand on the pending list.
+   * - 2
+     - A six-stage path of inverting gates that carries the larger of rise and fall slew on both edges comes out about 10% slow.
+     - high
+     - Every pin carries a rise slew and a fall slew, each the worst over the arcs that reach it.
+     - Not built yet. The SDF writer and the path proof stand on the pending list.
+   * - 3
+     - a221oi_1 C1 rising: the slowest side state is 22% to 25% slower than the state with the side inputs low.
+     - medium
+     - The characteriser finds every sensitising side state, keeps the slowest on the grid's corners and centre, and records it in the characterisation report beside each library.
+     - The selection and its tie and order cases are unit tests. a221oi_1 itself is not characterised yet and stands on the pending list, as do the stage and path benches that hold the recorded state.
+   * - 4
+     - Every side state at every grid point of all six cells at three corners does not fit the CI budget.
+     - high
+     - Only the slowest side state runs on the full grid. CI characterises afresh and [[rebuilt]] holds the committed files to the new ones, while ``signoff`` re-simulates every corner.
+     - CI characterises both built cells at all three corners from an empty cache. Its step times are in the closing note of each issue.
+   * - 5
+     - The midpoint grid search costs 64 to 168 minutes, and a 1 ps trigger fires almost everywhere at ss.
+     - high
+     - The trigger is the larger of 1% and 1 ps, with at most 12 points an axis, on the slowest side state only, run once outside CI.
+     - Not built yet. The grids in grids/ are log spaced with 10 points an axis, and the search stands on the pending list.
+   * - 6
+     - A slew axis that stops at 2.51 ns misses a221oi_1 at ss, whose output reaches 5.77 ns.
+     - medium
+     - The slew axis of each cell and corner runs to the largest output slew that a probe run measures at the cell's maximum capacitance.
+     - ``gupi grid`` runs that probe and records the figure in each grid file. The out-of-grid count of the net report is not built yet.
+   * - 7
+     - Without xnor2_1 at ss the derived inverter is gone and ABC fails.
+     - medium
+     - Each derived gate comes from the first cell present in a fixed order.
+     - Not built yet. The Yosys mapping check stands on the pending list.
+   * - 8
+     - A cache keyed on the deck and .spiceinit alone serves results of an old kit.
+     - medium
+     - The key holds every file that ngspice opens, the OSDI binaries, PDK_ROOT, PDK and the ngspice version.
+     - Unit test: a one-byte change in a copy of a model file misses the cache.
+   * - 9
+     - A fixed 9 ns window is too short at ss.
+     - medium
+     - The window is sized for each point and doubled on a failed measurement or an unsettled output, at most three times.
+     - Unit test of the rerun count, with a case that settles at the third doubling and one that does not.
+   * - 10
+     - Each planted fault would build the project from scratch twice.
+     - medium
+     - A fault builds only the ``gupi`` target with ccache in a fresh folder, and never re-characterises.
+     - Not built yet. The three faults stand on the pending list.
+   * - 11
+     - Six issues held several times their size.
+     - high
+     - Twelve issues, one part each.
+     - The order of work.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover in this repository
+   * - S1
+     - The plan lets a class of arcs take twice the 5% bound with a measured reason. A sink slew that misses by 9% would then ship with no list entry.
+     - high
+     - No bound is widened. Every arc, stage and driver pin figure is held to 5% or 2 ps, the larger. A cell, arc or corner that misses is left out of the written library and listed by name with its measured error.
+     - signoff/gupi.toml sets no ``wider`` key, so ``signoff`` judges every arc at the specification's bound. The own stage and playback checks are not built yet and will use the same bound.
+   * - S2
+     - The only sink slew method likely to meet the bound, the current-source driver, is in no step or budget. The Thevenin driver with one or two moments misses by 13% or more.
+     - high
+     - The current-source driver is planned from the start. The characteriser will write output current tables under Liberty's CCS names beside the NLDM tables, the reducer will drive the net's reduced model with them, and the buf_8 net at ss and ff is proved before more cells are characterised.
+     - Not built yet. The current-source driver stands on the pending list, and its CI time is still to be measured.

@@ -1,0 +1,54 @@
+# gupi
+
+gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, and later steps add the wire builder, the net reducer and the SDF writer. This first part characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners and has `signoff` judge the result.
+
+## Commands
+
+On a fresh machine you need two commands.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds gupi, characterises every cell at every corner into build/charz/, and merges one library a corner into build/lib/gupi_CORNER.lib. |
+| `make check` | Runs .ci/run: installs the packages, builds, runs the unit tests, characterises from an empty cache, runs `signoff` and prints the pending list. |
+
+Other targets serve the work on the method.
+
+| Target | What it does |
+|---|---|
+| `make test` | Builds and runs the unit tests. |
+| `make grid` | Finds the grid of each cell and corner and records it in grids/. It runs outside CI. |
+| `make lib` | Characterises into lib/, the committed libraries. |
+| `make signoff` | Runs `signoff run signoff/gupi.toml`. |
+
+You set `JOBS=N` for the number of ngspice workers and `LAUNCHER="srun -n1 -c1"` to hand each job to a cluster launcher.
+
+## Tools you need
+
+gupi needs ngspice 45, OpenSTA (`sta`), Yosys and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The build needs CMake, Ninja, a C++17 compiler, Eigen 3, GoogleTest and OpenSSL's libcrypto, which .ci/run installs from Debian's packages.
+
+The project's sign-off is the `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` there is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
+
+## How a library is made
+
+1. The corner table corners/corners.table names the MOS model section, supply, temperature and kit Liberty of each corner.
+2. gupi reads the thresholds, slew derate and units from the header of that kit Liberty. Every file gupi writes uses them.
+3. The cell table cells/cells.table gives each cell's inputs, output, Liberty function and largest load.
+4. A DC run over every input vector proves that the kit netlist does what the function says.
+5. Each input pin gets one arc with the side state that sensitises it. Where several side states do, the slowest on the grid's corners and centre is kept.
+6. The decks under decks/ drive the pin with a straight ramp and load the output with an ideal capacitor. Each point of the recorded grid in grids/ is one transient.
+7. Pin capacitance is the charge into the pin during a ramp divided by the swing, for rise and fall.
+8. gupi writes one complete library for each cell and corner into lib/CORNER/CELL.lib, with the characterisation report beside it.
+
+Results are cached under build/cache by the SHA-256 of the deck and of every file that ngspice opens for it. A failed run or measurement is never cached.
+
+## Results
+
+The figures below come from `signoff run signoff/gupi.toml` on the committed lib/ files.
+
+| Corner | Median error against the kit's tables | Arc items passed |
+|---|---|---|
+| tt | 2.89% | all |
+| ss | 2.75% | all |
+| ff | 3.91% | all |
+
+Open items stand in signoff/pending, which CI prints.

@@ -24,4 +24,4 @@ The grids are log spaced with 10 points on each axis, from 5 ps to the largest o
      - 0.64
      - B and C to Y cell_rise in the last slew interval
 
-Every worst point lies in the last slew interval, where the ratio between grid points is largest and the delay bends most. The grid search of the design, which adds a point where the midpoint misses by more than the larger of 1% and 1 ps, is not built yet and stands on the pending list. No table meets that finer trigger everywhere yet.
+Every worst point lies in the last slew interval, where the ratio between grid points is largest and the delay bends most. The grid search of the design, which adds a point where the midpoint misses by more than the larger of 1% and 1 ps, is not built yet and stands on the pending list. Most tables still miss that finer trigger in their last slew interval.

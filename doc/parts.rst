@@ -39,4 +39,4 @@ You hold every delay and slew figure to 5% or 2 ps, the larger. This covers Libe
 Reducer
 -------
 
-The reducer drives each net's reduced model from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case, and a Thevenin driver with one or two moments at the sink is known to miss it by 13% or more. You therefore build the current-source driver from the start. The characteriser writes output current tables under Liberty's CCS names beside the NLDM tables, the reducer drives the reduced net with them, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver stays as a comparison, and every sink's Elmore delay stays in the net report.
+The reducer drives each net's reduced model from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case. The gupi architecture (Part 2, reducer) reports that a Thevenin driver with one or two moments at the sink misses it by 13% or more. You therefore build the current-source driver from the start. The characteriser writes output current tables under Liberty's CCS names beside the NLDM tables, the reducer drives the reduced net with them, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver stays as a comparison, and every sink's Elmore delay stays in the net report.

@@ -27,6 +27,7 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* const deck_file = "deck.sp";
+const char* const one_thread_line = "set num_threads=1";
 const char* const stdout_file = "stdout.txt";
 const char* const stderr_file = "stderr.txt";
 
@@ -349,7 +350,9 @@ Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
 std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
     check_job_names(jobs);
     const Environment& environment = options_.environment;
-    std::string spiceinit_text = read_file(environment.spiceinit_path);
+    // Copy the kit's .spiceinit and hold ngspice to one thread before any circuit loads.
+    // Without this, OSDI models start one thread a core, and runs side by side spin on each other.
+    std::string spiceinit_text = read_file(environment.spiceinit_path) + "\n" + one_thread_line + "\n";
     std::string version = options_.use_cache ? ngspice_version(environment) : std::string();
     Cache cache(options_.cache_root);
 

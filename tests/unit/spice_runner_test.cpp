@@ -128,6 +128,8 @@ TEST_F(SpiceRunner, InverterRunsThenComesFromTheCache) {
     }
     EXPECT_TRUE(fs::is_regular_file(fs::path(first[0].folder) / "deck.sp"));
     EXPECT_TRUE(fs::is_regular_file(fs::path(first[0].folder) / ".spiceinit"));
+    std::string spiceinit = gupi::read_file((fs::path(first[0].folder) / ".spiceinit").string());
+    EXPECT_NE(spiceinit.find("\nset num_threads=1\n"), std::string::npos) << "one thread a run";
     EXPECT_EQ(cache_entries(), 1);
 
     std::vector<Result> second = runner.run({job});

@@ -12,6 +12,8 @@
 #include "util/error.h"
 #include "util/text.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -33,16 +35,7 @@ namespace fs = std::filesystem;
 const std::string root = GUPI_SOURCE_DIR;
 const std::string cases = root + "/tests/cases/charz/";
 
-// Run the action and return the gupi::Error message, failing the test when nothing is thrown.
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no gupi::Error was thrown";
-    return "";
-}
+using gupi::testing::error_of;
 
 // "PATH:LINE" of the first line of the file that holds the text.
 std::string place_of(const std::string& path, const std::string& text) {

@@ -3,6 +3,8 @@
 #include "util/error.h"
 #include "util/text.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -23,16 +25,7 @@ const char* entry_names[] = {
     "current_unit",                  "pulling_resistance_unit",       "leakage_power_unit",
     "nom_voltage",                   "nom_temperature"};
 
-// Run the action and return the gupi::Error message, failing the test when nothing is thrown.
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no gupi::Error was thrown";
-    return "";
-}
+using gupi::testing::error_of;
 
 bool begins_with(const std::string& text, const std::string& prefix) {
     return text.rfind(prefix, 0) == 0;

@@ -2,6 +2,8 @@
 #include "liberty/parser.h"
 #include "util/error.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -15,16 +17,7 @@ namespace {
 
 const std::string cases = std::string(GUPI_SOURCE_DIR) + "/tests/cases/liberty/";
 
-// Run the action and return the gupi::Error message, failing the test when nothing is thrown.
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no gupi::Error was thrown";
-    return "";
-}
+using gupi::testing::error_of;
 
 // Expect a syntax error at the given line of the text named mem.lib.
 void expect_syntax_error(const std::string& text, int line, const std::string& fragment) {

@@ -2,6 +2,8 @@
 #include "liberty/table.h"
 #include "util/error.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -14,16 +16,7 @@
 namespace gupi::liberty {
 namespace {
 
-// Run the action and return the gupi::Error message, failing the test when nothing is thrown.
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no gupi::Error was thrown";
-    return "";
-}
+using gupi::testing::error_of;
 
 // A 3 x 4 table whose corners all differ and whose cells are not planes.
 Table sample() {

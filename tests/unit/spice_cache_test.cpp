@@ -5,6 +5,8 @@
 #include "util/error.h"
 #include "util/text.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -46,14 +48,7 @@ bool any_ends_with(const std::vector<std::string>& list, const std::string& suff
     return std::any_of(list.begin(), list.end(), [&](const std::string& item) { return ends_with(item, suffix); });
 }
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
+using gupi::testing::error_of;
 
 TEST(SpiceDependencies, EnvironmentComesFromTheProcess) {
     Environment environment = environment_from_process();

@@ -4,6 +4,8 @@
 #include "util/error.h"
 #include "util/text.h"
 
+#include "test_support.h"
+
 #include <gtest/gtest.h>
 
 #include <functional>
@@ -15,16 +17,7 @@ namespace {
 const std::string root = GUPI_SOURCE_DIR;
 const std::string cases = root + "/tests/cases/pending/";
 
-// Run the action and return the gupi::Error message, failing the test when nothing is thrown.
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no gupi::Error was thrown";
-    return "";
-}
+using gupi::testing::error_of;
 
 std::vector<PendingRow> read_case(const std::string& name) {
     std::string path = cases + name;

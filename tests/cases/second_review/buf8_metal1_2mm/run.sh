@@ -1,0 +1,105 @@
+#!/usr/bin/env bash
+# Second review, case 2: sink slew of sg13g2_buf_8 on 2 mm of Metal1.
+# Simulates the transistor driver on the ladder in ngspice at ss and ff, runs
+# OpenSTA's delay calculators on the same net with gupi's merged library, and
+# prints each calculator's error. The errors are findings, not a gate: the run
+# fails only when a simulation or a report cannot be read.
+#
+# usage: run.sh [OUT_FOLDER], from the project root after `make merge`
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+out=${1:-build/cases/second_review/buf8_metal1_2mm}
+export PDK=ihp-sg13g2
+slew_ns=0.073
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+
+echo "== ladder"
+tclsh "$here/make_ladder.tcl" "$out"
+
+# Read a field of the corner table
+corner_field() {
+    awk -v corner="$1" -v column="$2" '
+        /^#/ || NF == 0 { next }
+        !header { for (i = 1; i <= NF; i++) index_of[$i] = i; header = 1; next }
+        $1 == corner { print $(index_of[column]) }' corners/corners.table
+}
+
+# Read a value that gupi header prints
+header_field() {
+    build/cmake/gupi header "$1" | awk -v name="$2" '$1 == name { print $3 }'
+}
+
+: > "$out/values.txt"
+for corner in ss ff; do
+    section=$(corner_field $corner model_section)
+    vdd=$(corner_field $corner vdd_V)
+    temperature=$(corner_field $corner temperature_C)
+    kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$(corner_field $corner kit_liberty).lib
+    lower=$(header_field "$kit_lib" slew_lower_threshold_pct_rise)
+    upper=$(header_field "$kit_lib" slew_upper_threshold_pct_rise)
+    delay_pct=$(header_field "$kit_lib" input_threshold_pct_rise)
+    if [ -z "$section" ] || [ -z "$lower" ] || [ -z "$upper" ] || [ -z "$delay_pct" ]; then
+        echo "cannot read the corner table or the kit header for $corner"
+        exit 1
+    fi
+    ramp=$(awk -v s=$slew_ns -v l=$lower -v u=$upper 'BEGIN { printf "%.6gn", s * 100 / (u - l) }')
+
+    for edge in rise fall; do
+        echo "== ngspice $corner $edge"
+        folder=$out/ngspice_${corner}_$edge
+        mkdir -p "$folder"
+        cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
+        echo "set num_threads=1" >> "$folder/.spiceinit"
+        if [ $edge = rise ]; then start=0; end=$vdd; from=$lower; to=$upper; edge_word=RISE
+        else start=$vdd; end=0; from=$upper; to=$lower; edge_word=FALL; fi
+        sed -e "s|{{corner}}|$corner|g" -e "s|{{slew}}|${slew_ns}e-9|g" -e "s|{{model_section}}|$section|g" \
+            -e "s|{{ladder}}|$out/ladder.sp|g" -e "s|{{temperature}}|$temperature|g" -e "s|{{vdd}}|$vdd|g" \
+            -e "s|{{start_level}}|$start|g" -e "s|{{end_level}}|$end|g" -e "s|{{ramp}}|$ramp|g" \
+            -e "s|{{edge}}|$edge_word|g" \
+            -e "s|{{half}}|$(awk -v v=$vdd -v p=$delay_pct 'BEGIN { print v * p / 100 }')|g" \
+            -e "s|{{slew_from}}|$(awk -v v=$vdd -v p=$from 'BEGIN { print v * p / 100 }')|g" \
+            -e "s|{{slew_to}}|$(awk -v v=$vdd -v p=$to 'BEGIN { print v * p / 100 }')|g" \
+            "$here/stage.sp" > "$folder/deck.sp"
+        (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b deck.sp > stdout.txt 2> stderr.txt)
+        for name in pin_delay pin_slew far_delay far_slew; do
+            value=$(awk -v name=$name '$1 == name && $2 == "=" && NF == 3 { print $3 }' "$folder/stdout.txt")
+            if [ -z "$value" ]; then
+                echo "ngspice printed no $name at $corner $edge (see $folder/stdout.txt)"
+                exit 1
+            fi
+            echo "$corner ngspice_${edge}_$name $value" >> "$out/values.txt"
+        done
+    done
+
+    echo "== OpenSTA $corner"
+    CASE_CORNER=$corner CASE_SLEW_NS=$slew_ns CASE_LIBRARY=build/lib/gupi_$corner.lib CASE_SPEF=$out/top.spef \
+        sta -no_init -no_splash -exit "$here/stage.tcl" > "$out/sta_$corner.txt" 2>&1
+    if grep -q -i -E "^(error|warning)" "$out/sta_$corner.txt"; then
+        cat "$out/sta_$corner.txt"
+        exit 1
+    fi
+    awk -v corner=$corner '$2 == "=" && NF == 3 { print corner, $1, $3 }' "$out/sta_$corner.txt" >> "$out/values.txt"
+    if [ "$(grep -c "^$corner [a-z_]*_\(pin\|far\)_" "$out/values.txt")" -ne 32 ]; then
+        echo "missing figures at $corner"
+        exit 1
+    fi
+done
+
+echo "== errors against ngspice, input transition $slew_ns ns"
+awk '
+    $2 ~ /^ngspice_/ { split($2, part, "ngspice_"); reference[$1 " " part[2]] = $3; next }
+    { rows[++count] = $0 }
+    END {
+        printf "%-6s %-18s %-22s %10s %10s %8s\n", "corner", "calculator", "figure", "sta_ps", "spice_ps", "error"
+        for (i = 1; i <= count; i++) {
+            split(rows[i], field, " ")
+            name = field[2]
+            for (calc = 0; calc < 3; calc++) {
+                prefix = calc == 0 ? "dmp_ceff_elmore_" : calc == 1 ? "dmp_ceff_two_pole_" : "arnoldi_"
+                if (index(name, prefix) == 1) { calculator = substr(prefix, 1, length(prefix) - 1); figure = substr(name, length(prefix) + 1) }
+            }
+            spice = reference[field[1] " " figure]
+            printf "%-6s %-18s %-22s %10.1f %10.1f %7.1f%%\n", field[1], calculator, figure, field[3] * 1e12, spice * 1e12, 100 * (field[3] - spice) / spice
+        }
+    }' "$out/values.txt" | tee "$out/report.txt"

@@ -101,9 +101,8 @@ std::string render_point(const Setup& setup, const Sweep& sweep, const SweepPoin
     if (sweep.measure == Measure::delay)
         return render_delay_point(setup.project_root, setup.header.thresholds, setup.corner.vdd,
                                   {point.id, point.slew, point.load, stop, sweep.input_rise, sweep.output_rise});
-    auto values = point_values(point.id, point.slew, point.load, stop, sweep.input_rise, setup.corner.vdd,
-                               setup.header.thresholds);
-    return spice::render_file(deck_path(setup, "charge_point.sp"), values);
+    return render_charge_point(setup.project_root, setup.header.thresholds, setup.corner.vdd,
+                               {point.id, point.slew, point.load, stop, sweep.input_rise, sweep.output_rise});
 }
 
 std::string render_sweep_deck(const Setup& setup, const Sweep& sweep, const std::string& points) {
@@ -227,6 +226,12 @@ std::string render_delay_point(const std::string& project_root, const liberty::T
     values["slew_from"] = format_number((point.output_rise ? lower : upper) * vdd, 9);
     values["slew_to"] = format_number((point.output_rise ? upper : lower) * vdd, 9);
     return spice::render_file(project_root + "/decks/delay_point.sp", values);
+}
+
+std::string render_charge_point(const std::string& project_root, const liberty::Thresholds& thresholds, double vdd,
+                                const DelayPoint& point) {
+    auto values = point_values(point.id, point.slew, point.load, point.stop, point.input_rise, vdd, thresholds);
+    return spice::render_file(project_root + "/decks/charge_point.sp", values);
 }
 
 double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew) {

@@ -66,6 +66,10 @@ struct DelayPoint {
 std::string render_delay_point(const std::string& project_root, const liberty::Thresholds& thresholds, double vdd,
                                const DelayPoint& point);
 
+// The same point measuring the charge that the source delivers, printed as charge_ID.
+std::string render_charge_point(const std::string& project_root, const liberty::Thresholds& thresholds, double vdd,
+                                const DelayPoint& point);
+
 // Full input ramp for a library slew, by the edge's slew thresholds and derate.
 double ramp_time(const liberty::Thresholds& thresholds, bool rising, double slew);
 

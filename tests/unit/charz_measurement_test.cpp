@@ -109,4 +109,42 @@ TEST_F(RcMeasurement, DelayAndSlewMatchTheClosedForm) {
     }
 }
 
+// The source charges both capacitors, so the charge is (pin + load) times the swing.
+TEST_F(RcMeasurement, ChargeMatchesBothCapacitors) {
+    constexpr double pin_capacitance = 5e-15;
+    std::string points;
+    for (bool rise : {true, false}) {
+        charz::DelayPoint point;
+        point.id = rise ? "rise" : "fall";
+        point.slew = slew;
+        point.load = load;
+        point.stop = 3e-9;
+        point.input_rise = rise;
+        point.output_rise = rise;
+        points += charz::render_charge_point(GUPI_SOURCE_DIR, header.thresholds, vdd, point);
+    }
+    spice::Job job;
+    job.name = "ramp_capacitor";
+    job.deck = spice::render_file(std::string(GUPI_SOURCE_DIR) + "/tests/cases/charz/ramp_capacitor.sp",
+                                  {{"pin_capacitance", "5f"}, {"points", points}});
+    job.expected = {"charge_rise", "charge_fall"};
+
+    spice::RunnerOptions options;
+    options.run_root = (folder / "runs").string();
+    options.cache_root = (folder / "cache").string();
+    options.use_cache = false;
+    options.environment = spice::environment_from_process();
+    auto results = spice::Runner(options).run({job});
+    ASSERT_TRUE(results.at(0).ok) << results.at(0).error;
+
+    double expected = (pin_capacitance + load) * vdd;
+    double rise = results[0].values.at("charge_rise");
+    double fall = results[0].values.at("charge_fall");
+    std::printf("charge: rise %.4f fC, fall %.4f fC, (pin + load) times swing %.4f fC\n", rise * 1e15, fall * 1e15,
+                expected * 1e15);
+    // The source's current is negative while it charges the node.
+    EXPECT_NEAR(-rise, expected, 0.005 * expected);
+    EXPECT_NEAR(fall, expected, 0.005 * expected);
+}
+
 }  // namespace

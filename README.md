@@ -8,8 +8,10 @@ On a fresh machine you need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds gupi, characterises every cell at every corner into build/charz/, and merges one library a corner into build/lib/gupi_CORNER.lib. |
+| `make` | Builds gupi, characterises the built cells (sg13g2_buf_8 and sg13g2_nand3b_1) at every corner into build/charz/, and merges one library a corner into build/lib/gupi_CORNER.lib. |
 | `make check` | Runs .ci/run: installs the packages, builds, runs the unit tests, characterises from an empty cache, runs `signoff` and prints the pending list. |
+
+`make` needs the packages that `make check` installs, so on a new machine you run `make check` once first.
 
 Other targets serve the work on the method.
 
@@ -18,13 +20,14 @@ Other targets serve the work on the method.
 | `make test` | Builds and runs the unit tests. |
 | `make grid` | Finds the grid of each cell and corner and records it in grids/. It runs outside CI. |
 | `make lib` | Characterises into lib/, the committed libraries. |
+| `make midpoints` | Simulates the centre of every grid cell against the tables and prints the worst error of each table. |
 | `make signoff` | Runs `signoff run signoff/gupi.toml`. |
 
 You set `JOBS=N` for the number of ngspice workers and `LAUNCHER="srun -n1 -c1"` to hand each job to a cluster launcher.
 
 ## Tools you need
 
-gupi needs ngspice 45, OpenSTA (`sta`), Yosys and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The build needs CMake, Ninja, a C++17 compiler, Eigen 3, GoogleTest and OpenSSL's libcrypto, which .ci/run installs from Debian's packages.
+gupi needs ngspice 45, OpenSTA (`sta`), Tcl and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The build needs CMake, Ninja, a C++17 compiler, Eigen 3, GoogleTest and OpenSSL's libcrypto, which .ci/run installs from Debian's packages.
 
 The project's sign-off is the `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` there is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
 
@@ -51,4 +54,4 @@ The figures below come from `signoff run signoff/gupi.toml` on the committed lib
 | ss | 2.75% | all |
 | ff | 3.91% | all |
 
-Open items stand in signoff/pending, which CI prints.
+Open items stand in signoff/pending, which CI prints. doc/design_review.rst gives the cases of the design reviews and what covers each, and doc/midpoint_scan.rst the interpolation error of the recorded grids.

@@ -53,36 +53,48 @@ protected:
     }
     void TearDown() override { std::filesystem::remove_all(folder); }
 
+    // Render a rising and a falling point with the given renderer.
+    template <typename Render>
+    std::string rise_and_fall_points(Render render) const {
+        std::string points;
+        for (bool rise : {true, false}) {
+            charz::DelayPoint point;
+            point.id = rise ? "rise" : "fall";
+            point.slew = slew;
+            point.load = load;
+            point.stop = 3e-9;
+            point.input_rise = rise;
+            point.output_rise = rise;
+            points += render(GUPI_SOURCE_DIR, header.thresholds, vdd, point);
+        }
+        return points;
+    }
+
+    // Run one job without the cache in the test's folder.
+    spice::Result run(const spice::Job& job) const {
+        spice::RunnerOptions options;
+        options.run_root = (folder / "runs").string();
+        options.cache_root = (folder / "cache").string();
+        options.use_cache = false;
+        options.environment = spice::environment_from_process();
+        return spice::Runner(options).run({job}).at(0);
+    }
+
     liberty::KitHeader header;
     std::filesystem::path folder;
 };
 
 TEST_F(RcMeasurement, DelayAndSlewMatchTheClosedForm) {
     const auto& thresholds = header.thresholds;
-    std::string points;
-    for (bool rise : {true, false}) {
-        charz::DelayPoint point;
-        point.id = rise ? "rise" : "fall";
-        point.slew = slew;
-        point.load = load;
-        point.stop = 3e-9;
-        point.input_rise = rise;
-        point.output_rise = rise;
-        points += charz::render_delay_point(GUPI_SOURCE_DIR, thresholds, vdd, point);
-    }
+    std::string points = rise_and_fall_points(charz::render_delay_point);
     spice::Job job;
     job.name = "ramp_rc";
     job.deck = spice::render_file(std::string(GUPI_SOURCE_DIR) + "/tests/cases/charz/ramp_rc.sp",
                                   {{"resistance", "10k"}, {"points", points}});
     job.expected = {"delay_rise", "slew_rise", "delay_fall", "slew_fall"};
 
-    spice::RunnerOptions options;
-    options.run_root = (folder / "runs").string();
-    options.cache_root = (folder / "cache").string();
-    options.use_cache = false;
-    options.environment = spice::environment_from_process();
-    auto results = spice::Runner(options).run({job});
-    ASSERT_TRUE(results.at(0).ok) << results.at(0).error;
+    spice::Result result = run(job);
+    ASSERT_TRUE(result.ok) << result.error;
 
     for (bool rise : {true, false}) {
         std::string edge = rise ? "rise" : "fall";
@@ -100,8 +112,8 @@ TEST_F(RcMeasurement, DelayAndSlewMatchTheClosedForm) {
         double delay = crossing(wave, output_level, rise) - crossing(input, input_level, rise);
         double slew_time = std::fabs(crossing(wave, upper, rise) - crossing(wave, lower, rise));
 
-        double measured_delay = results[0].values.at("delay_" + edge);
-        double measured_slew = results[0].values.at("slew_" + edge);
+        double measured_delay = result.values.at("delay_" + edge);
+        double measured_slew = result.values.at("slew_" + edge);
         std::printf("%s: delay %.3f ps (closed form %.3f), slew %.3f ps (closed form %.3f)\n", edge.c_str(),
                     measured_delay * 1e12, delay * 1e12, measured_slew * 1e12, slew_time * 1e12);
         EXPECT_NEAR(measured_delay, delay, 0.01 * delay) << edge;
@@ -112,34 +124,19 @@ TEST_F(RcMeasurement, DelayAndSlewMatchTheClosedForm) {
 // The source charges both capacitors, so the charge is (pin + load) times the swing.
 TEST_F(RcMeasurement, ChargeMatchesBothCapacitors) {
     constexpr double pin_capacitance = 5e-15;
-    std::string points;
-    for (bool rise : {true, false}) {
-        charz::DelayPoint point;
-        point.id = rise ? "rise" : "fall";
-        point.slew = slew;
-        point.load = load;
-        point.stop = 3e-9;
-        point.input_rise = rise;
-        point.output_rise = rise;
-        points += charz::render_charge_point(GUPI_SOURCE_DIR, header.thresholds, vdd, point);
-    }
+    std::string points = rise_and_fall_points(charz::render_charge_point);
     spice::Job job;
     job.name = "ramp_capacitor";
     job.deck = spice::render_file(std::string(GUPI_SOURCE_DIR) + "/tests/cases/charz/ramp_capacitor.sp",
                                   {{"pin_capacitance", "5f"}, {"points", points}});
     job.expected = {"charge_rise", "charge_fall"};
 
-    spice::RunnerOptions options;
-    options.run_root = (folder / "runs").string();
-    options.cache_root = (folder / "cache").string();
-    options.use_cache = false;
-    options.environment = spice::environment_from_process();
-    auto results = spice::Runner(options).run({job});
-    ASSERT_TRUE(results.at(0).ok) << results.at(0).error;
+    spice::Result result = run(job);
+    ASSERT_TRUE(result.ok) << result.error;
 
     double expected = (pin_capacitance + load) * vdd;
-    double rise = results[0].values.at("charge_rise");
-    double fall = results[0].values.at("charge_fall");
+    double rise = result.values.at("charge_rise");
+    double fall = result.values.at("charge_fall");
     std::printf("charge: rise %.4f fC, fall %.4f fC, (pin + load) times swing %.4f fC\n", rise * 1e15, fall * 1e15,
                 expected * 1e15);
     // The source's current is negative while it charges the node.

@@ -47,13 +47,21 @@ set segment_ohm [expr {$resistance / $segments}]
 set segment_pf [expr {$capacitance_pf / $segments}]
 puts "ladder: R = [format %.1f $resistance] ohm, C = [format %.2f [expr {$capacitance_pf * 1000}]] fF, $segments segments"
 
+# Name node i of the ladder, from the near end at 0 to the far end
+proc node {i near inner far} {
+    global segments
+    if {$i == 0} { return $near }
+    if {$i == $segments} { return $far }
+    return $inner$i
+}
+
 # Write the SPICE ladder, half a segment's capacitance at each end
 set spice [open $out/ladder.sp w]
 puts $spice "* 2 mm Metal1 ladder, written by make_ladder.tcl"
 puts $spice ".subckt metal1_ladder near far"
 for {set i 0} {$i < $segments} {incr i} {
-    set from [expr {$i == 0 ? "near" : "n$i"}]
-    set to [expr {$i == $segments - 1 ? "far" : "n[expr {$i + 1}]"}]
+    set from [node $i near n far]
+    set to [node [expr {$i + 1}] near n far]
     puts $spice "R$i $from $to $segment_ohm"
     puts $spice "CA$i $from 0 [expr {$segment_pf / 2}]p"
     puts $spice "CB$i $to 0 [expr {$segment_pf / 2}]p"
@@ -87,17 +95,13 @@ puts $spef "*CONN"
 puts $spef "*I u1:X O *D sg13g2_buf_8"
 puts $spef "*P out O"
 puts $spef "*CAP"
-set node_cap {}
 for {set i 0} {$i <= $segments} {incr i} {
-    set node [expr {$i == 0 ? "u1:X" : ($i == $segments ? "out" : "out:$i")}]
     set share [expr {($i == 0 || $i == $segments) ? 0.5 : 1.0}]
-    puts $spef "[expr {$i + 1}] $node [expr {$share * $segment_pf}]"
+    puts $spef "[expr {$i + 1}] [node $i u1:X out: out] [expr {$share * $segment_pf}]"
 }
 puts $spef "*RES"
 for {set i 0} {$i < $segments} {incr i} {
-    set from [expr {$i == 0 ? "u1:X" : "out:$i"}]
-    set to [expr {$i == $segments - 1 ? "out" : "out:[expr {$i + 1}]"}]
-    puts $spef "[expr {$i + 1}] $from $to $segment_ohm"
+    puts $spef "[expr {$i + 1}] [node $i u1:X out: out] [node [expr {$i + 1}] u1:X out: out] $segment_ohm"
 }
 puts $spef "*END"
 close $spef

@@ -14,8 +14,6 @@ namespace gupi::charz {
 
 namespace {
 
-// Settled means within this share of the swing from the final rail.
-constexpr double settle_fraction = 0.02;
 // Points in one ngspice job
 constexpr std::size_t points_per_job = 12;
 // Input ramps start here
@@ -163,7 +161,7 @@ std::map<std::string, double> run_sweep(const Setup& setup, const Sweep& sweep, 
             for (const auto& point : batch) {
                 auto settle = result.values.find("settle_" + point.id);
                 if (settle == result.values.end()) continue;
-                if (std::fabs(settle->second - final_level) > settle_fraction * setup.corner.vdd) continue;
+                if (!is_settled(settle->second, final_level, setup.corner.vdd)) continue;
                 for (const auto& name : point.names) {
                     auto found = result.values.find(name);
                     if (found != result.values.end()) values[name] = found->second;
@@ -315,12 +313,12 @@ void prove_function(const Setup& setup) {
 Grid find_grid(const Setup& setup, int slew_points, int load_points) {
     constexpr double first_slew = 5e-12;
     constexpr double first_load = 0.5e-15;
-    double largest = 0;
 
     // Probe the output slew at the maximum load, from the fastest input and again from that slew
     double input_slew = first_slew;
+    std::vector<double> slews;
     for (int pass = 0; pass < 2; ++pass) {
-        double pass_largest = 0;
+        std::vector<double> pass_slews;
         for (const auto& arc : find_arcs(setup.cell)) {
             if (arc.state_dependent) throw Error(setup.cell.name + ": state-dependent arcs are not built yet");
             for (bool input_rise : {true, false}) {
@@ -328,12 +326,13 @@ Grid find_grid(const Setup& setup, int slew_points, int load_points) {
                 probe.slews = {input_slew};
                 probe.loads = {setup.cell.max_capacitance};
                 auto values = sweep_delays(setup, arc, arc.states.front(), input_rise, probe, {{0, 0}}, 1e-9);
-                pass_largest = std::max(pass_largest, values.at("slew_" + point_id(0, 0)));
+                pass_slews.push_back(values.at("slew_" + point_id(0, 0)) / setup.header.thresholds.slew_derate);
             }
         }
-        largest = std::max(largest, pass_largest);
-        input_slew = pass_largest;
+        input_slew = largest_of(pass_slews);
+        slews.insert(slews.end(), pass_slews.begin(), pass_slews.end());
     }
+    double largest = largest_of(slews);
 
     Grid grid;
     grid.largest_output_slew = largest;

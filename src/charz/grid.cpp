@@ -18,6 +18,16 @@ std::vector<double> log_spaced(double first, double last, int count) {
     return points;
 }
 
+double largest_of(const std::vector<double>& values) {
+    if (values.empty()) throw Error("largest_of: no figures");
+    double largest = 0;
+    for (double value : values) {
+        if (!std::isfinite(value) || !(value > 0)) throw Error("largest_of: " + format_number(value) + " is not a positive number");
+        largest = std::max(largest, value);
+    }
+    return largest;
+}
+
 namespace {
 
 std::vector<double> read_axis(const std::vector<std::string>& words, double scale, const std::string& where) {

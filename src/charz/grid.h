@@ -16,6 +16,9 @@ struct Grid {
 // n points from first to last, equally spaced in the logarithm.
 std::vector<double> log_spaced(double first, double last, int count);
 
+// The greatest of positive figures; throws on an empty list or a figure that is not a positive number.
+double largest_of(const std::vector<double>& values);
+
 Grid read_grid(const std::string& path);
 // The grid file in library-neutral units (ns and pF), with a generated-by line.
 std::string grid_text(const Grid& grid, const std::string& cell, const std::string& corner,

@@ -4,9 +4,14 @@
 #include "util/error.h"
 #include "util/text.h"
 
+#include <cmath>
 #include <iostream>
 
 namespace gupi::charz {
+
+bool is_settled(double end_volts, double rail_volts, double vdd) {
+    return std::fabs(end_volts - rail_volts) <= settle_fraction * vdd;
+}
 
 std::map<std::string, double> run_with_reruns(std::vector<WindowedPoint> points, const Simulate& simulate) {
     std::map<std::string, double> values;

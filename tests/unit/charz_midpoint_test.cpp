@@ -1,5 +1,8 @@
 // Midpoint error measures
 #include "charz/characterise.h"
+#include "test_support.h"
+
+#include <cmath>
 
 #include <gtest/gtest.h>
 
@@ -37,6 +40,35 @@ TEST(WorstByTable, KeepsTheLargerShareInBothOrders) {
 
 TEST(WorstByTable, EmptyGivesEmpty) {
     EXPECT_TRUE(worst_by_table({}).empty());
+}
+
+}  // namespace
+
+namespace {
+
+using namespace gupi::charz;
+using gupi::testing::error_of;
+
+TEST(LargestOf, UnequalFiguresInBothOrders) {
+    EXPECT_DOUBLE_EQ(largest_of({1e-9, 3e-9, 2e-9}), 3e-9);
+    EXPECT_DOUBLE_EQ(largest_of({3e-9, 1e-9, 2e-9}), 3e-9);
+    EXPECT_DOUBLE_EQ(largest_of({2e-9, 1e-9, 3e-9}), 3e-9);
+}
+
+TEST(LargestOf, RefusesEmptyAndBadFigures) {
+    EXPECT_FALSE(error_of([] { largest_of({}); }).empty());
+    EXPECT_FALSE(error_of([] { largest_of({1e-9, 0}); }).empty());
+    EXPECT_FALSE(error_of([] { largest_of({1e-9, -2e-9}); }).empty());
+    EXPECT_FALSE(error_of([] { largest_of({1e-9, std::nan("")}); }).empty());
+}
+
+TEST(Settle, JustInsideAndJustPastTwoPercent) {
+    // 2% of 1.2 V is 24 mV
+    EXPECT_TRUE(is_settled(1.2 - 0.0239, 1.2, 1.2));
+    EXPECT_FALSE(is_settled(1.2 - 0.0241, 1.2, 1.2));
+    EXPECT_TRUE(is_settled(0.0239, 0, 1.2));
+    EXPECT_FALSE(is_settled(0.0241, 0, 1.2));
+    EXPECT_FALSE(is_settled(-0.0241, 0, 1.2));
 }
 
 }  // namespace

@@ -42,7 +42,7 @@ The project's sign-off is the `signoff` command. Its last line is the verdict, a
 7. Pin capacitance is the charge into the pin during a ramp divided by the swing, for rise and fall.
 8. gupi writes one complete library for each cell and corner into lib/CORNER/CELL.lib, with the characterisation report beside it.
 
-Results are cached under build/cache by the SHA-256 of the deck and of every file that ngspice opens for it. A failed run or measurement is never cached.
+Each ngspice job runs in its own folder with its deck and a copy of the kit's .spiceinit, to which gupi adds one line that holds ngspice to one thread. Results are cached under build/cache by the SHA-256 of the deck and of every file that ngspice opens for it. A failed run or measurement is never cached.
 
 ## Results
 

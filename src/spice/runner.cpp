@@ -374,7 +374,10 @@ std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
         // Reuse a stored result that still holds every expected value
         std::string key;
         if (options_.use_cache) {
-            key = cache_key(job.deck, folder.string(), environment, version);
+            // Key on the .spiceinit that ngspice reads here, with the runner's own line
+            Environment copied = environment;
+            copied.spiceinit_path = (folder / ".spiceinit").string();
+            key = cache_key(job.deck, folder.string(), copied, version);
             if (std::optional<std::string> entry = cache.load(key)) {
                 collect_values(parse_results(*entry), job.expected, result);
                 if (result.failed.empty()) {

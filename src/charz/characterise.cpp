@@ -182,7 +182,8 @@ std::string point_id(std::size_t slew_index, std::size_t load_index) {
     return "p" + std::to_string(slew_index) + "_" + std::to_string(load_index);
 }
 
-// Delays and slews of one arc over the points, for one input edge.
+// Delays and library slews of one arc over the points, for one input edge.
+// The deck prints the time between the slew thresholds, which the derate turns into the library's slew.
 std::map<std::string, double> sweep_delays(const Setup& setup, const Arc& arc, const PinState& state, bool input_rise,
                                            const Grid& grid, const std::vector<std::pair<size_t, size_t>>& indices,
                                            double expected_slew) {
@@ -194,17 +195,18 @@ std::map<std::string, double> sweep_delays(const Setup& setup, const Arc& arc, c
     sweep.expected_slew = expected_slew;
     std::vector<SweepPoint> points;
     for (const auto& [i, j] : indices) points.push_back({point_id(i, j), grid.slews[i], grid.loads[j]});
-    return run_sweep(setup, sweep, points);
+    auto values = run_sweep(setup, sweep, points);
+    for (const auto& point : points) values.at("slew_" + point.id) /= setup.header.thresholds.slew_derate;
+    return values;
 }
 
-liberty::Table make_table(const Grid& grid, const std::map<std::string, double>& values, const std::string& prefix,
-                          double scale) {
+liberty::Table make_table(const Grid& grid, const std::map<std::string, double>& values, const std::string& prefix) {
     liberty::Table table;
     table.index_1 = grid.slews;
     table.index_2 = grid.loads;
     for (size_t i = 0; i < grid.slews.size(); ++i)
         for (size_t j = 0; j < grid.loads.size(); ++j)
-            table.values.push_back(values.at(prefix + point_id(i, j)) * scale);
+            table.values.push_back(values.at(prefix + point_id(i, j)));
     return table;
 }
 
@@ -326,7 +328,7 @@ Grid find_grid(const Setup& setup, int slew_points, int load_points) {
                 probe.slews = {input_slew};
                 probe.loads = {setup.cell.max_capacitance};
                 auto values = sweep_delays(setup, arc, arc.states.front(), input_rise, probe, {{0, 0}}, 1e-9);
-                pass_slews.push_back(values.at("slew_" + point_id(0, 0)) / setup.header.thresholds.slew_derate);
+                pass_slews.push_back(values.at("slew_" + point_id(0, 0)));
             }
         }
         input_slew = largest_of(pass_slews);
@@ -400,9 +402,8 @@ CellResult characterise(const Setup& setup, const Grid& grid) {
         for (bool input_rise : {true, false}) {
             auto values = sweep_delays(setup, arc, report.state, input_rise, grid, all_points, grid.largest_output_slew);
             bool rise = output_rises(arc, input_rise);
-            double derate = setup.header.thresholds.slew_derate;
-            (rise ? timing.cell_rise : timing.cell_fall) = make_table(grid, values, "delay_", 1.0);
-            (rise ? timing.rise_transition : timing.fall_transition) = make_table(grid, values, "slew_", 1.0 / derate);
+            (rise ? timing.cell_rise : timing.cell_fall) = make_table(grid, values, "delay_");
+            (rise ? timing.rise_transition : timing.fall_transition) = make_table(grid, values, "slew_");
         }
         output.timings.push_back(timing);
 
@@ -495,7 +496,7 @@ std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, c
             for (const auto& [i, j] : indices) {
                 double x = centres.slews[i], y = centres.loads[j];
                 double simulated_delay = values.at("delay_" + point_id(i, j));
-                double simulated_slew = values.at("slew_" + point_id(i, j)) / setup.header.thresholds.slew_derate;
+                double simulated_slew = values.at("slew_" + point_id(i, j));
                 double table_delay = liberty::lookup(delay, x, y).value;
                 double table_slew = liberty::lookup(slew, x, y).value;
                 rows.push_back({arc_name + (rise ? " cell_rise" : " cell_fall"), x, y, table_delay, simulated_delay,

@@ -3,6 +3,7 @@
 #include "liberty/header.h"
 #include "liberty/model.h"
 #include "spice/runner.h"
+#include "spice/template.h"
 #include "util/error.h"
 #include "verify/pending.h"
 #include "util/text.h"
@@ -21,6 +22,8 @@ const char* usage =
     "  characterise --cell CELL --corner CORNER --out DIR\n"
     "                                                  write DIR/CORNER/CELL.lib and its report\n"
     "  midpoints --cell CELL --corner CORNER            simulate every grid cell's centre against the tables\n"
+    "  simulate TEMPLATE --name NAME --expect A,B [KEY=VALUE...]\n"
+    "                                                  render a deck, run it and print the expected values\n"
     "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
     "  header LIB                                      print the thresholds and units of a kit Liberty\n"
     "  pending FILE                                    print the pending list; fail if an accuracy gate stands on it\n"
@@ -140,6 +143,30 @@ int run_midpoints(const Arguments& arguments) {
     return worst > 1 ? 1 : 0;
 }
 
+int run_simulate(const Arguments& arguments) {
+    if (arguments.positional.empty()) throw gupi::Error("simulate: give a deck template");
+    std::map<std::string, std::string> values;
+    for (size_t i = 1; i < arguments.positional.size(); ++i) {
+        const std::string& pair = arguments.positional[i];
+        size_t equals = pair.find('=');
+        if (equals == std::string::npos) throw gupi::Error("simulate: '" + pair + "' is not KEY=VALUE");
+        values[pair.substr(0, equals)] = pair.substr(equals + 1);
+    }
+    gupi::spice::Job job;
+    job.name = arguments.get("name");
+    job.deck = gupi::spice::render_file(arguments.positional[0], values);
+    job.expected = gupi::split(arguments.get("expect"), ',');
+    gupi::spice::Runner runner(runner_options(arguments));
+    auto result = runner.run({job}).at(0);
+    if (!result.ok) {
+        std::string missing;
+        for (const auto& name : result.failed) missing += " " + name;
+        throw gupi::Error("simulate " + job.name + ": " + (result.error.empty() ? "no value for" + missing : result.error));
+    }
+    for (const auto& name : job.expected) std::cout << name << " = " << result.values.at(name) << "\n";
+    return 0;
+}
+
 int run_merge(const Arguments& arguments) {
     std::string name = arguments.get("name");
     std::string out = arguments.get("out");
@@ -202,6 +229,7 @@ int main(int argc, char** argv) {
         if (command == "grid") return run_grid(arguments);
         if (command == "characterise") return run_characterise(arguments);
         if (command == "merge") return run_merge(arguments);
+        if (command == "simulate") return run_simulate(arguments);
         if (command == "midpoints") return run_midpoints(arguments);
         if (command == "header") return run_header(arguments);
         if (command == "pending") return run_pending(arguments);

@@ -9,7 +9,6 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-build/cases/second_review/buf8_metal1_2mm}
-export PDK=ihp-sg13g2
 slew_ns=0.073
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
@@ -47,29 +46,17 @@ for corner in ss ff; do
 
     for edge in rise fall; do
         echo "== ngspice $corner $edge"
-        folder=$out/ngspice_${corner}_$edge
-        mkdir -p "$folder"
-        cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
-        echo "set num_threads=1" >> "$folder/.spiceinit"
         if [ $edge = rise ]; then start=0; end=$vdd; from=$lower; to=$upper; edge_word=RISE
         else start=$vdd; end=0; from=$upper; to=$lower; edge_word=FALL; fi
-        sed -e "s|{{corner}}|$corner|g" -e "s|{{slew}}|${slew_ns}e-9|g" -e "s|{{model_section}}|$section|g" \
-            -e "s|{{ladder}}|$out/ladder.sp|g" -e "s|{{temperature}}|$temperature|g" -e "s|{{vdd}}|$vdd|g" \
-            -e "s|{{start_level}}|$start|g" -e "s|{{end_level}}|$end|g" -e "s|{{ramp}}|$ramp|g" \
-            -e "s|{{edge}}|$edge_word|g" \
-            -e "s|{{half}}|$(awk -v v=$vdd -v p=$delay_pct 'BEGIN { print v * p / 100 }')|g" \
-            -e "s|{{slew_from}}|$(awk -v v=$vdd -v p=$from 'BEGIN { print v * p / 100 }')|g" \
-            -e "s|{{slew_to}}|$(awk -v v=$vdd -v p=$to 'BEGIN { print v * p / 100 }')|g" \
-            "$here/stage.sp" > "$folder/deck.sp"
-        (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b deck.sp > stdout.txt 2> stderr.txt)
-        for name in pin_delay pin_slew far_delay far_slew; do
-            value=$(awk -v name=$name '$1 == name && $2 == "=" && NF == 3 { print $3 }' "$folder/stdout.txt")
-            if [ -z "$value" ]; then
-                echo "ngspice printed no $name at $corner $edge (see $folder/stdout.txt)"
-                exit 1
-            fi
-            echo "$corner ngspice_${edge}_$name $value" >> "$out/values.txt"
-        done
+        build/cmake/gupi simulate "$here/stage.sp" --name "buf8_metal1_${corner}_$edge" \
+            --expect pin_delay,pin_slew,far_delay,far_slew \
+            corner=$corner slew=${slew_ns}e-9 model_section=$section ladder=$out/ladder.sp \
+            temperature=$temperature vdd=$vdd start_level=$start end_level=$end ramp=$ramp edge=$edge_word \
+            half=$(awk -v v=$vdd -v p=$delay_pct 'BEGIN { print v * p / 100 }') \
+            slew_from=$(awk -v v=$vdd -v p=$from 'BEGIN { print v * p / 100 }') \
+            slew_to=$(awk -v v=$vdd -v p=$to 'BEGIN { print v * p / 100 }') > "$out/ngspice_${corner}_$edge.txt"
+        awk -v corner=$corner -v edge=$edge '$2 == "=" && NF == 3 { print corner, "ngspice_" edge "_" $1, $3 }' \
+            "$out/ngspice_${corner}_$edge.txt" >> "$out/values.txt"
     done
 
     echo "== OpenSTA $corner"

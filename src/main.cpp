@@ -4,9 +4,12 @@
 #include "liberty/model.h"
 #include "spice/runner.h"
 #include "spice/template.h"
+#include "tech/command.h"
+#include "util/arguments.h"
 #include "util/error.h"
-#include "verify/pending.h"
 #include "util/text.h"
+#include "verify/pending.h"
+#include "wire/command.h"
 
 #include <iostream>
 #include <map>
@@ -34,36 +37,7 @@ const char* usage =
     "  --no-cache        simulate even where build/cache has the result\n"
     "  --root DIR        project root holding decks/, cells/, corners/ and grids/ (default .)\n";
 
-struct Arguments {
-    std::map<std::string, std::string> options;
-    std::vector<std::string> positional;
-    bool flag(const std::string& name) const { return options.count(name) > 0; }
-    std::string get(const std::string& name, const std::string& fallback = "") const {
-        auto found = options.find(name);
-        if (found != options.end()) return found->second;
-        if (fallback.empty()) throw gupi::Error("missing option --" + name);
-        return fallback;
-    }
-};
-
-Arguments parse_arguments(int argc, char** argv, int first) {
-    Arguments arguments;
-    for (int i = first; i < argc; ++i) {
-        std::string word = argv[i];
-        if (gupi::starts_with(word, "--")) {
-            std::string name = word.substr(2);
-            if (name == "no-cache") {
-                arguments.options[name] = "1";
-            } else {
-                if (i + 1 >= argc) throw gupi::Error("option " + word + " needs a value");
-                arguments.options[name] = argv[++i];
-            }
-        } else {
-            arguments.positional.push_back(word);
-        }
-    }
-    return arguments;
-}
+using gupi::Arguments;
 
 gupi::spice::RunnerOptions runner_options(const Arguments& arguments) {
     gupi::spice::RunnerOptions options;
@@ -225,7 +199,7 @@ int main(int argc, char** argv) {
     }
     std::string command = argv[1];
     try {
-        Arguments arguments = parse_arguments(argc, argv, 2);
+        Arguments arguments = gupi::parse_arguments(argc, argv, 2);
         if (command == "grid") return run_grid(arguments);
         if (command == "characterise") return run_characterise(arguments);
         if (command == "merge") return run_merge(arguments);
@@ -233,6 +207,8 @@ int main(int argc, char** argv) {
         if (command == "midpoints") return run_midpoints(arguments);
         if (command == "header") return run_header(arguments);
         if (command == "pending") return run_pending(arguments);
+        if (command == "tech") return gupi::tech::run_tech(arguments);
+        if (command == "rc") return gupi::wire::run_rc(arguments);
         std::cerr << "gupi: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

@@ -10,7 +10,7 @@ BUILD   := build/cmake
 GUPI    := $(BUILD)/gupi
 SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
 
-.PHONY: all build test grid lib charz merge midpoints signoff check clean
+.PHONY: all build tech wire-table test grid lib charz merge midpoints signoff check clean
 
 # Run the main job: characterise the cells and merge one library a corner
 all: charz merge
@@ -18,6 +18,14 @@ all: charz merge
 build:
 	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)
+
+# Generate the wire builder's technology file from the kit's ITF and tech LEF
+tech: build
+	$(GUPI) tech --out tech/sg13g2.tech
+
+# Print the per-unit-length table of every routing layer
+wire-table: build
+	tech/per_unit_length.sh $(GUPI)
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)

@@ -91,5 +91,5 @@ Second review
    * - S2
      - The only sink slew method likely to meet the bound, the current-source driver, is in no step or budget. The Thevenin driver with one or two moments misses by 13% or more.
      - high
-     - The current-source driver is planned from the start. The characteriser will write output current tables under Liberty's CCS names beside the NLDM tables, the reducer will drive the net's reduced model with them, and the buf_8 net at ss and ff is proved before more cells are characterised.
+     - The current-source driver is planned from the start. The characteriser will measure held-output current tables with a fitted output network under build/, the driver will drive the net's whole RC tree with them, and the buf_8 net at ss and ff is proved before more cells are characterised. The committed Liberty stays NLDM only.
      - The case holds. CI runs tests/cases/second_review/buf8_metal1_2mm/run.sh, which simulates the transistor driver on a 50-segment ladder of 2 mm of Metal1 (1375 ohm, 137.6 fF from the kit's ITF and tech LEF) in ngspice at ss and ff with a 73 ps input, and times the same net in OpenSTA with gupi's libraries. In the run at the commit that adds it, dmp_ceff_elmore misses the far-end slew by 9% to 24% and arnoldi by 9% to 24%, while both hold the far-end delay within 4.1%. dmp_ceff_two_pole reports no wire delay on this net, which is not understood yet. The current-source driver is not built yet and stands on the pending list, and its CI time is still to be measured.

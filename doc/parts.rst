@@ -15,7 +15,7 @@ gupi has six parts. The characteriser is built for two cells, and the others are
      - kit netlist, kit models, kit Liberty header, cells/cells.table, grids/
      - lib/CORNER/CELL.lib and its report
    * - wire builder
-     - not built
+     - built for the technology file and single wires, not yet for DEF, forms and SPEF
      - routed DEF, tech LEF, the technology file made from the kit's ITF
      - SPEF and the C, L, pi, T and ladder forms of each net
    * - reducer
@@ -39,4 +39,4 @@ You hold every delay and slew figure to 5% or 2 ps, the larger. This covers Libe
 Reducer
 -------
 
-The reducer drives each net's reduced model from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case. The gupi architecture (Part 2, reducer) reports that a Thevenin driver with one or two moments at the sink misses it by 13% or more. You therefore build the current-source driver from the start. The characteriser writes output current tables under Liberty's CCS names beside the NLDM tables, the reducer drives the reduced net with them, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver stays as a comparison, and every sink's Elmore delay stays in the net report.
+The reducer drives each net from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case. The gupi architecture (Part 2, reducer) reports that OpenSTA's Thevenin calculators miss it by 13% or more, so you build the current-source driver from the start. The characteriser measures the output current with the output held at fixed voltages and fits an output network to each arc, edge and slew. These driver tables are written under build/ and never committed, so the committed Liberty stays NLDM only. The driver then drives the net's whole RC tree, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver on the pi model stays in the net report as a comparison, with every sink's Elmore delay.

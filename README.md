@@ -1,6 +1,6 @@
 # gupi
 
-gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, and later steps add the wire builder, the net reducer and the SDF writer. This first part characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners and has `signoff` judge the result.
+gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, builds wire resistance and capacitance with the method of the thesis "Parasitic Extraction in Deep-Submicron CMOS Circuits", and later steps add the net reducer and the SDF writer. Today it characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners, has `signoff` judge the result, and gives the resistance and capacitance of single wires.
 
 ## Commands
 
@@ -22,6 +22,9 @@ Other targets serve the work on the method.
 | `make lib` | Characterises into lib/, the committed libraries. |
 | `make midpoints` | Simulates the centre of every grid cell against the tables and prints the worst error of each table. |
 | `make signoff` | Runs `signoff run signoff/gupi.toml`. |
+| `make tech` | Generates tech/sg13g2.tech, the wire builder's technology file, from the kit's ITF and tech LEF. |
+| `make wire-table` | Prints the per-unit-length table of every routing layer that doc/wire.rst gives. |
+| `make field-solver` | Compares the capacitance formulas with the FastCap field solver, in a Python environment of its own under build/. It runs outside CI. |
 
 You set `JOBS=N` for the number of ngspice workers and `LAUNCHER="srun -n1 -c1"` to hand each job to a cluster launcher.
 
@@ -43,6 +46,10 @@ The project's sign-off is the `signoff` command. Its last line is the verdict, a
 8. gupi writes one complete library for each cell and corner into lib/CORNER/CELL.lib, with the characterisation report beside it.
 
 Each ngspice job runs in its own folder with its deck and a copy of the kit's .spiceinit, to which gupi adds one line that holds ngspice to one thread. Results are cached under build/cache by the SHA-256 of the deck and of every file that ngspice opens for it. A failed run or measurement is never cached.
+
+## Wires
+
+`gupi rc --tech tech/sg13g2.tech --layer Metal1 --width 0.16 --length 2000` prints the resistance and the ground capacitance of one wire as `name = value` lines whose names carry the unit. `--spacing S` adds the coupling to one neighbour of the same length, and `--cross LAYER --count N --cross-width W` adds N crossings by the level above or below. doc/wire.rst describes the technology file, compares it with the tech LEF and gives the per-unit-length table.
 
 ## Results
 

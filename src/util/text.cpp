@@ -79,6 +79,8 @@ void write_file(const std::string& path, const std::string& text) {
 double parse_number(const std::string& text, const std::string& context) {
     std::string word = trim(text);
     if (word.empty()) throw Error(context + ": empty number");
+    // Refuse the hexadecimal forms that strtod would take
+    if (word.find_first_of("xX") != std::string::npos) throw Error(context + ": not a number: '" + word + "'");
     char* end = nullptr;
     errno = 0;
     double value = std::strtod(word.c_str(), &end);
@@ -90,6 +92,7 @@ double parse_number(const std::string& text, const std::string& context) {
 double parse_spice_number(const std::string& text, const std::string& context) {
     std::string word = to_lower(trim(text));
     if (word.empty()) throw Error(context + ": empty number");
+    if (word.find('x') != std::string::npos) throw Error(context + ": not a number: '" + text + "'");
     char* end = nullptr;
     errno = 0;
     double value = std::strtod(word.c_str(), &end);

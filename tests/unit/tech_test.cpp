@@ -154,6 +154,9 @@ TEST(TechReader, GarbledNumberFails) {
                          "CAPACITANCE CROSSTALK metal2 720 2300 1,500");
     expect_at(error_of([&] { parse_technology(length.text, "nokit_edited.tech"); }), "nokit_edited.tech",
               length.line, "garbled number '1,500'");
+    Edit hexadecimal = edited(read_file(nokit_tech), "WIDTH metal1 400", "WIDTH metal1 0x190");
+    expect_at(error_of([&] { parse_technology(hexadecimal.text, "nokit_edited.tech"); }), "nokit_edited.tech",
+              hexadecimal.line, "garbled number '0x190'");
 }
 
 TEST(TechReader, ValueAtZeroFailsAndJustAboveReads) {

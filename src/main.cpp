@@ -3,6 +3,7 @@
 #include "liberty/header.h"
 #include "liberty/model.h"
 #include "spice/runner.h"
+#include "spef/command.h"
 #include "spice/template.h"
 #include "tech/command.h"
 #include "util/arguments.h"
@@ -30,6 +31,12 @@ const char* usage =
     "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
     "  header LIB                                      print the thresholds and units of a kit Liberty\n"
     "  pending FILE                                    print the pending list; fail if an accuracy gate stands on it\n"
+    "  tech [--itf FILE] [--lef FILE] --out FILE       generate the wire builder's technology file from the kit\n"
+    "  rc --tech FILE --layer L --width UM --length UM [--spacing UM] [--cross LAYER --count N --cross-width UM]\n"
+    "                                                  print the resistance and capacitances of one wire\n"
+    "  extract --def FILE --tech FILE --out DIR [--cells LEF] [--segments N]\n"
+    "                                                  write the SPEF and the five forms of every routed net\n"
+    "  nets --spef FILE                                print each net's pins and total R and C\n"
     "\n"
     "Simulation options:\n"
     "  --jobs N          workers in the pool (default 1)\n"
@@ -209,6 +216,8 @@ int main(int argc, char** argv) {
         if (command == "pending") return run_pending(arguments);
         if (command == "tech") return gupi::tech::run_tech(arguments);
         if (command == "rc") return gupi::wire::run_rc(arguments);
+        if (command == "extract") return gupi::wire::run_extract(arguments);
+        if (command == "nets") return gupi::spef::run_nets(arguments);
         std::cerr << "gupi: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

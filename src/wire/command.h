@@ -10,3 +10,11 @@ namespace gupi::wire {
 int run_rc(const Arguments& arguments);
 
 }  // namespace gupi::wire
+
+namespace gupi::wire {
+
+// gupi extract --def FILE --tech FILE --out DIR [--cells LEF] [--segments N]: write DIR/DESIGN.spef
+// (the ladder of every routed net) and DIR/NET.sp with the five forms of each net.
+int run_extract(const Arguments& arguments);
+
+}  // namespace gupi::wire

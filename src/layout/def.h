@@ -22,6 +22,8 @@ struct LayerBox {
 };
 
 // A via of the VIAS section: its shapes on the lower metal, the cut layer and the upper metal.
+// The shapes must name exactly three layers; a routed path through the via takes the first
+// layer named as the lower metal and the last as the upper metal.
 struct ViaDefinition {
     std::string name;
     std::vector<LayerBox> shapes;
@@ -58,6 +60,7 @@ struct Connection {
 
 // One straight piece of a routed wire between two points on one layer, at the layer's
 // default width, with the ends extended by half the width as DEF's default wire does.
+// A point that repeats the previous one adds no segment; a diagonal one is a gupi::Error.
 struct WireSegment {
     std::string layer;
     Point from;

@@ -22,7 +22,8 @@ struct RcResistor {
     double ohms = 0;
 };
 
-// A coupling capacitor from a node of this net to a node of another net.
+// A coupling capacitor from a node of this net to a node of another net. A capacitor between
+// two nets is held by both, each with the whole value and its own node first, as SPEF writes it.
 struct RcCoupling {
     int node = -1;
     std::string other_net;

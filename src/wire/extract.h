@@ -6,20 +6,39 @@
 #include "tech/technology.h"
 #include "wire/rc_net.h"
 
+#include <vector>
+
 namespace gupi::wire {
 
-// The RC tree of every net of the design, nets in DEF order: nodes at wire ends, bends, vias,
-// crossings of the net's own wires and pin attachments; a resistor for every wire piece between
-// nodes and for every via; the ground and crossover capacitance of each piece split equally to
-// its two ends; coupling to another net's piece over their parallel run, split the same way.
-// Coupling and crossings are found through a bin grid (thesis sections 4.1 and 4.2).
+// What the ladder needs to know of a resistor of the tree beyond its value.
+struct TreeResistor {
+    bool via = false;   // a via's cut resistance, which the ladder keeps lumped
+    double ground = 0;  // farads to ground of the wire piece, half of it at each end; zero for a via
+};
+
+// The RC trees of the routed nets, with resistors[net][resistor] describing each resistor of
+// trees.nets[net] in the same order.
+struct Extraction {
+    Parasitics trees;
+    std::vector<std::vector<TreeResistor>> resistors;
+};
+
+// The RC tree of every routed net of the design, nets in name order: nodes at wire ends, bends,
+// vias, crossings of the net's own wires and where a wire ends on another wire of the net; a
+// resistor for every wire piece between nodes and for every via; the ground capacitance of each
+// piece split equally to its two ends; coupling to the nearest parallel piece of another net on
+// each side over their parallel run, and the crossover capacitance where pieces of two nets on
+// adjacent levels cross, split equally to the ends of the piece. Coupling and crossings are
+// found through a bin grid (thesis sections 4.1, 4.2 and 5.1.1). Inner nodes are numbered in
+// the order of level, x and y, so the result does not depend on the order of the DEF.
 // A connection with no wire node on its pin, a wire that touches no other wire of its net and a
 // via whose layers are not adjacent are gupi::Errors that name the net.
-Parasitics extract_trees(const layout::Design& design, const layout::CellLibrary& cells,
+Extraction extract_trees(const layout::Design& design, const layout::CellLibrary& cells,
                          const tech::Technology& technology);
 
-// The ladder of each net: every branch of the tree (a path between pins and branch points)
-// becomes n equal RC segments carrying the branch's resistance, ground and coupling capacitance.
-Parasitics make_ladders(const Parasitics& trees, int segments);
+// The ladder of each net: every branch of the tree (a chain of wire pieces between pins, branch
+// points and vias) becomes n equal RC segments carrying the branch's resistance, ground and
+// coupling capacitance. A via stays one resistor. The totals of every net are kept.
+Parasitics make_ladders(const Extraction& extraction, int segments);
 
 }  // namespace gupi::wire

@@ -15,7 +15,7 @@ gupi has six parts. The characteriser is built for two cells, and the others are
      - kit netlist, kit models, kit Liberty header, cells/cells.table, grids/
      - lib/CORNER/CELL.lib and its report
    * - wire builder
-     - built for the technology file and single wires, not yet for DEF, forms and SPEF
+     - built, with the technology file, the DEF reader, RC trees, ladders, forms and SPEF
      - routed DEF, tech LEF, the technology file made from the kit's ITF
      - SPEF and the C, L, pi, T and ladder forms of each net
    * - reducer

@@ -1,0 +1,60 @@
+// The project's test nets against single wires
+#include "layout/cell_lef.h"
+#include "layout/def.h"
+#include "tech/technology.h"
+#include "wire/electrical.h"
+#include "wire/extract.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <string>
+
+namespace gupi::wire {
+namespace {
+
+const std::string root = GUPI_SOURCE_DIR;
+
+std::string kit_cell_lef() {
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    return std::string(pdk_root ? pdk_root : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+}
+
+// The long net is 2005.8 um of minimum-width Metal1 with no via, so its tree and its ladder
+// must hold the resistance and ground capacitance of one wire of that length.
+TEST(TestNets, LongNetEqualsOneWireOfItsLength) {
+    tech::Technology technology = tech::read_technology(root + "/tech/sg13g2.tech");
+    layout::Design design = layout::read_def(root + "/tests/cases/nets/long.def");
+    layout::CellLibrary cells = layout::read_cell_lef(kit_cell_lef());
+    Extraction extraction = extract_trees(design, cells, technology);
+    const tech::Layer& metal1 = technology.layer("Metal1");
+    double resistance = wire_resistance(metal1, 0.16, 2005.8);
+    double ground = ground_capacitance(metal1, 0.16, 2005.8) * 1e-15;
+
+    const RcNet& tree = extraction.trees.net("long");
+    EXPECT_NEAR(tree.total_resistance(), resistance, resistance * 1e-9);
+    EXPECT_NEAR(tree.total_ground(), ground, ground * 1e-9);
+    EXPECT_EQ(tree.total_coupling(), 0);
+
+    Parasitics ladders = make_ladders(extraction, 50);
+    const RcNet& ladder = ladders.net("long");
+    EXPECT_NEAR(ladder.total_resistance(), resistance, resistance * 1e-9);
+    EXPECT_NEAR(ladder.total_ground(), ground, ground * 1e-9);
+    EXPECT_EQ(ladder.sinks().size(), 2u);
+    EXPECT_EQ(ladder.driver().name, "u_driver:X");
+}
+
+// The coupled net and its neighbour couple by the same total, and the quiet neighbour has its own driver.
+TEST(TestNets, CoupledNetAndNeighbourShareTheirCoupling) {
+    tech::Technology technology = tech::read_technology(root + "/tech/sg13g2.tech");
+    layout::Design design = layout::read_def(root + "/tests/cases/nets/coupled.def");
+    Extraction extraction = extract_trees(design, layout::read_cell_lef(kit_cell_lef()), technology);
+    const RcNet& coupled = extraction.trees.net("coupled");
+    const RcNet& neighbour = extraction.trees.net("neighbour");
+    EXPECT_GT(coupled.total_coupling(), 0);
+    EXPECT_NEAR(coupled.total_coupling(), neighbour.total_coupling(), coupled.total_coupling() * 1e-12);
+    EXPECT_NO_THROW(neighbour.driver());
+}
+
+}  // namespace
+}  // namespace gupi::wire

@@ -1,6 +1,7 @@
 // The project's test nets against single wires
 #include "layout/cell_lef.h"
 #include "layout/def.h"
+#include "spef/spef.h"
 #include "tech/technology.h"
 #include "wire/electrical.h"
 #include "wire/extract.h"
@@ -54,6 +55,35 @@ TEST(TestNets, CoupledNetAndNeighbourShareTheirCoupling) {
     EXPECT_GT(coupled.total_coupling(), 0);
     EXPECT_NEAR(coupled.total_coupling(), neighbour.total_coupling(), coupled.total_coupling() * 1e-12);
     EXPECT_NO_THROW(neighbour.driver());
+}
+
+// Every test net's ladder survives the SPEF writer and reader: the same nodes, pins and values.
+TEST(TestNets, EveryNetRoundTripsThroughSpef) {
+    tech::Technology technology = tech::read_technology(root + "/tech/sg13g2.tech");
+    layout::CellLibrary cells = layout::read_cell_lef(kit_cell_lef());
+    for (const char* name : {"short", "long", "coupled", "branched"}) {
+        SCOPED_TRACE(name);
+        layout::Design design = layout::read_def(root + "/tests/cases/nets/" + name + ".def");
+        Parasitics written = make_ladders(extract_trees(design, cells, technology), 50);
+        Parasitics read = spef::parse_spef(spef::write_spef(written, "test"), std::string(name) + ".spef");
+        ASSERT_EQ(read.nets.size(), written.nets.size());
+        for (size_t n = 0; n < written.nets.size(); ++n) {
+            const RcNet& before = written.nets[n];
+            const RcNet& after = read.net(before.name);
+            EXPECT_EQ(after.nodes, before.nodes);
+            ASSERT_EQ(after.resistors.size(), before.resistors.size());
+            for (size_t r = 0; r < before.resistors.size(); ++r) {
+                EXPECT_EQ(after.resistors[r].from, before.resistors[r].from);
+                EXPECT_EQ(after.resistors[r].to, before.resistors[r].to);
+                EXPECT_NEAR(after.resistors[r].ohms, before.resistors[r].ohms, before.resistors[r].ohms * 1e-5);
+            }
+            for (size_t k = 0; k < before.ground.size(); ++k)
+                EXPECT_NEAR(after.ground[k], before.ground[k], before.ground[k] * 1e-5 + 1e-21);
+            EXPECT_NEAR(after.total_coupling(), before.total_coupling(), before.total_coupling() * 1e-5);
+            EXPECT_EQ(after.driver().name, before.driver().name);
+            EXPECT_EQ(after.sinks().size(), before.sinks().size());
+        }
+    }
 }
 
 }  // namespace

@@ -10,7 +10,7 @@ BUILD   := build/cmake
 GUPI    := $(BUILD)/gupi
 SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
 
-.PHONY: all build tech wire-table test grid lib charz merge midpoints signoff check clean
+.PHONY: all build tech wire-table field-solver test grid lib charz merge midpoints signoff check clean
 
 # Run the main job: characterise the cells and merge one library a corner
 all: charz merge
@@ -26,6 +26,14 @@ tech: build
 # Print the per-unit-length table of every routing layer
 wire-table: build
 	tech/per_unit_length.sh $(GUPI)
+
+# Compare the wire capacitance formulas with the FastCap2 field solver (outside CI)
+field-solver: build
+	test -x build/venv-field-solver/bin/python || python3 -m venv build/venv-field-solver
+	build/venv-field-solver/bin/pip install --quiet fastcap2==2.1
+	OMP_NUM_THREADS=1 build/venv-field-solver/bin/python tech/field_solver.py --self-test
+	OMP_NUM_THREADS=1 build/venv-field-solver/bin/python tech/field_solver.py --tech tech/sg13g2.tech \
+	  --gupi $(GUPI) --out build/field_solver/tables.rst
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)

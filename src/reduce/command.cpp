@@ -1,0 +1,453 @@
+// The gupi stage and report commands
+#include "reduce/command.h"
+
+#include "reduce/moments.h"
+#include "spef/spef.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+namespace gupi::reduce {
+
+namespace {
+
+std::string where(const StageLibrary& library, int line) { return library.file + ":" + std::to_string(line); }
+
+const liberty::Group& find_cell(const StageLibrary& library, const std::string& cell) {
+    const liberty::Group* found = library.library.child("cell", cell);
+    if (!found) throw Error(where(library, library.library.line) + ": the library has no cell " + cell);
+    return *found;
+}
+
+const liberty::Group& find_pin(const StageLibrary& library, const liberty::Group& cell, const std::string& pin) {
+    const liberty::Group* found = cell.child("pin", pin);
+    if (!found)
+        throw Error(where(library, cell.line) + ": cell " + cell.arguments.at(0) + " has no pin " + pin);
+    return *found;
+}
+
+std::string direction_of(const liberty::Group& pin) {
+    const liberty::Attribute* direction = pin.attribute("direction");
+    return direction && !direction->values.empty() ? direction->values.front() : "";
+}
+
+bool related_to(const liberty::Group& timing, const std::string& pin) {
+    const liberty::Attribute* related = timing.attribute("related_pin");
+    if (!related || related->values.empty()) return false;
+    std::vector<std::string> pins = split_whitespace(related->values.front());
+    return std::find(pins.begin(), pins.end(), pin) != pins.end();
+}
+
+// The unconditional timing of the output pin from the input pin, or nullptr.
+const liberty::Group* arc_timing(const liberty::Group& output, const std::string& from) {
+    for (const liberty::Group* timing : output.children("timing"))
+        if (related_to(*timing, from) && !timing->attribute("when")) return timing;
+    return nullptr;
+}
+
+// Read a table and convert it to seconds and farads.
+liberty::Table read_table(const StageLibrary& library, const liberty::Group& timing, const std::string& kind) {
+    std::vector<const liberty::Group*> groups = timing.children(kind);
+    if (groups.empty()) throw Error(where(library, timing.line) + ": the timing has no " + kind);
+    const liberty::Group& group = *groups.front();
+
+    // Check the template's variables
+    std::string name = group.arguments.empty() ? "" : group.arguments.front();
+    const liberty::Group* table_template = library.library.child("lu_table_template", name);
+    if (!table_template)
+        throw Error(where(library, group.line) + ": " + kind + " uses template '" + name +
+                    "', which the library lacks");
+    auto variable = [&](const std::string& attribute) {
+        const liberty::Attribute* found = table_template->attribute(attribute);
+        return found && !found->values.empty() ? found->values.front() : std::string();
+    };
+    if (variable("variable_1") != "input_net_transition" || variable("variable_2") != "total_output_net_capacitance")
+        throw Error(where(library, table_template->line) + ": template " + name +
+                    " is not indexed by input_net_transition and total_output_net_capacitance");
+
+    liberty::Table table = liberty::table_from_group(group, library.file);
+    const double time = library.header.units.time.scale;
+    const double capacitance = library.header.units.capacitance.scale;
+    for (double& value : table.index_1) value *= time;
+    for (double& value : table.index_2) value *= capacitance;
+    for (double& value : table.values) value *= time;
+    return table;
+}
+
+std::string fixed(double value, int decimals) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
+    return buffer;
+}
+
+std::string picoseconds(double seconds) { return fixed(seconds * 1e12, 2); }
+std::string femtofarads(double farads) { return fixed(farads * 1e15, 3); }
+std::string ohms(double value) { return fixed(value, 1); }
+
+// A reStructuredText simple table with columns as wide as their widest entry.
+std::string simple_table(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows) {
+    std::vector<size_t> widths;
+    for (const auto& title : header) widths.push_back(title.size());
+    for (const auto& row : rows)
+        for (size_t column = 0; column < row.size(); ++column)
+            widths[column] = std::max(widths[column], row[column].size());
+    auto line = [&](const std::vector<std::string>& cells) {
+        std::string text;
+        for (size_t column = 0; column < widths.size(); ++column) {
+            std::string cell = column < cells.size() ? cells[column] : "";
+            text += cell + std::string(widths[column] - cell.size(), ' ') + (column + 1 < widths.size() ? "  " : "");
+        }
+        return text.substr(0, text.find_last_not_of(' ') + 1);
+    };
+    std::string rule;
+    for (size_t column = 0; column < widths.size(); ++column)
+        rule += std::string(widths[column], '=') + (column + 1 < widths.size() ? "  " : "");
+    std::string text = rule + "\n" + line(header) + "\n" + rule + "\n";
+    for (const auto& row : rows) text += line(row) + "\n";
+    return text + rule + "\n";
+}
+
+std::string underline(const std::string& title, char mark) {
+    return title + "\n" + std::string(title.size(), mark) + "\n";
+}
+
+double input_slew_of(const Arguments& arguments) {
+    double nanoseconds = arguments.number("slew");
+    if (!(nanoseconds >= 0) || !std::isfinite(nanoseconds))
+        throw Error("--slew must be a slew of 0 ns or more, got " + arguments.get("slew"));
+    return nanoseconds * 1e-9;
+}
+
+const wire::RcNet& find_net(const wire::Parasitics& parasitics, const std::string& name, const std::string& file) {
+    for (const auto& net : parasitics.nets)
+        if (net.name == name) return net;
+    throw Error(file + ": no net " + name + " in design " + parasitics.design);
+}
+
+void print(const std::string& name, const std::string& value) { std::cout << name << " = " << value << "\n"; }
+void print(const std::string& name, double value) { print(name, format_number(value)); }
+
+}  // namespace
+
+StageLibrary stage_library_from_text(const std::string& text, const std::string& file_name) {
+    StageLibrary library;
+    library.file = file_name;
+    library.header = liberty::read_kit_header_text(text, file_name);
+    library.library = liberty::parse(text, file_name);
+    return library;
+}
+
+StageLibrary read_stage_library(const std::string& path) { return stage_library_from_text(read_file(path), path); }
+
+double pin_capacitance(const StageLibrary& library, const std::string& cell, const std::string& pin) {
+    const liberty::Group& pin_group = find_pin(library, find_cell(library, cell), pin);
+    std::string context = where(library, pin_group.line) + ": pin " + pin + " of cell " + cell;
+    if (direction_of(pin_group) != "input") throw Error(context + " is not an input");
+    auto value = [&](const std::string& name) {
+        const liberty::Attribute* found = pin_group.attribute(name);
+        if (!found || found->values.empty()) throw Error(context + " has no " + name);
+        return parse_number(found->values.front(), where(library, found->line) + ": " + name);
+    };
+    return 0.5 * (value("rise_capacitance") + value("fall_capacitance")) * library.header.units.capacitance.scale;
+}
+
+StageArc read_arc(const StageLibrary& library, const std::string& cell, const std::string& from,
+                  const std::string& output, bool rise) {
+    const liberty::Group& cell_group = find_cell(library, cell);
+    const liberty::Group& input = find_pin(library, cell_group, from);
+    if (direction_of(input) != "input")
+        throw Error(where(library, input.line) + ": pin " + from + " of cell " + cell + " is not an input");
+
+    // Find the output pin and its unconditional timing from the input
+    const liberty::Group* timing = nullptr;
+    std::string output_name = output;
+    if (!output.empty()) {
+        const liberty::Group& pin = find_pin(library, cell_group, output);
+        if (direction_of(pin) != "output")
+            throw Error(where(library, pin.line) + ": pin " + output + " of cell " + cell + " is not an output");
+        timing = arc_timing(pin, from);
+        if (!timing)
+            throw Error(where(library, pin.line) + ": pin " + output + " of cell " + cell +
+                        " has no unconditional timing from " + from);
+    } else {
+        for (const liberty::Group* pin : cell_group.children("pin")) {
+            if (direction_of(*pin) != "output") continue;
+            timing = arc_timing(*pin, from);
+            if (timing) {
+                output_name = pin->arguments.at(0);
+                break;
+            }
+        }
+        if (!timing)
+            throw Error(where(library, cell_group.line) + ": no output of cell " + cell +
+                        " has an unconditional timing from " + from);
+    }
+
+    StageArc arc;
+    arc.cell = cell;
+    arc.from = from;
+    arc.output = output_name;
+    arc.rise = rise;
+    arc.delay = read_table(library, *timing, rise ? "cell_rise" : "cell_fall");
+    arc.slew = read_table(library, *timing, rise ? "rise_transition" : "fall_transition");
+    return arc;
+}
+
+std::string first_arc_input(const StageLibrary& library, const std::string& cell, const std::string& output) {
+    const liberty::Group& cell_group = find_cell(library, cell);
+    const liberty::Group& pin = find_pin(library, cell_group, output);
+    for (const liberty::Group* input : cell_group.children("pin"))
+        if (direction_of(*input) == "input" && arc_timing(pin, input->arguments.at(0))) return input->arguments.at(0);
+    throw Error(where(library, pin.line) + ": pin " + output + " of cell " + cell +
+                " has no unconditional timing from an input");
+}
+
+Measure edge_measure(const liberty::Thresholds& thresholds, bool rise) {
+    Measure measure;
+    measure.slew_derate = thresholds.slew_derate;
+    if (rise) {
+        measure.delay_threshold = thresholds.output_rise;
+        measure.slew_lower = thresholds.slew_lower_rise;
+        measure.slew_upper = thresholds.slew_upper_rise;
+    } else {
+        measure.delay_threshold = 1 - thresholds.output_fall;
+        measure.slew_lower = 1 - thresholds.slew_upper_fall;
+        measure.slew_upper = 1 - thresholds.slew_lower_fall;
+    }
+    return measure;
+}
+
+wire::RcNet with_receivers(const wire::RcNet& net, const StageLibrary& library) {
+    wire::RcNet loaded = net;
+    for (const wire::RcPin* sink : net.sinks()) {
+        if (sink->cell.empty()) continue;
+        if (sink->node < 0 || sink->node >= static_cast<int>(loaded.ground.size()))
+            throw Error("net " + net.name + ": sink " + sink->name + " has no node");
+        loaded.ground[sink->node] += pin_capacitance(library, sink->cell, sink->pin);
+    }
+    return loaded;
+}
+
+ReducedNet reduce_net(const wire::RcNet& net, const StageLibrary& library) {
+    ReducedNet reduced;
+    reduced.net = with_receivers(net, library);
+    reduced.moments = net_moments(reduced.net);
+    reduced.pi = pi_model(reduced.moments);
+    return reduced;
+}
+
+StageResult solve_stage(const ReducedNet& reduced, const StageArc& arc, const liberty::Thresholds& thresholds,
+                        double input_slew) {
+    Measure measure = edge_measure(thresholds, arc.rise);
+    StageResult result;
+    result.stage = thevenin_stage(arc.tables(), measure, input_slew, reduced.pi, reduced.net.name);
+    result.sinks = thevenin_sinks(reduced.net, reduced.moments, measure, result.stage);
+    return result;
+}
+
+std::vector<LeaveOutRow> read_leave_out(const std::string& text, const std::string& file_name) {
+    std::vector<LeaveOutRow> rows;
+    std::set<std::string> keys;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::string content = trim(line);
+        if (content.empty() || content[0] == '#') continue;
+        std::string context = file_name + ":" + std::to_string(number);
+
+        // Split the key from the reason
+        size_t blank = content.find_first_of(" \t");
+        std::string key = content.substr(0, blank);
+        std::string reason = blank == std::string::npos ? "" : trim(content.substr(blank));
+        size_t slash = key.find('/');
+        if (slash == std::string::npos || slash == 0 || slash + 1 == key.size())
+            throw Error(context + ": '" + key + "' is not NET/CORNER");
+        if (reason.empty()) throw Error(context + ": " + key + " has no reason");
+        if (!keys.insert(key).second) throw Error(context + ": " + key + " is given twice");
+
+        LeaveOutRow row;
+        row.line = number;
+        row.net = key.substr(0, slash);
+        row.corner = key.substr(slash + 1);
+        row.reason = reason;
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::string net_report(const wire::Parasitics& parasitics, const StageLibrary& library, const ReportInputs& inputs) {
+    std::ostringstream out;
+    out << ".. Generated by " << inputs.command << ". Do not edit.\n\n";
+    out << underline("Net report at " + inputs.corner, '=') << "\n";
+    out << "This report gives the pi model, the Thevenin driver and the Elmore delays of every net of design "
+        << parasitics.design << ", driven through the arcs of " << library.file << " from an input slew of "
+        << picoseconds(inputs.input_slew)
+        << " ps. Each driver cell's arc is the first input pin with a timing arc to the driving output.\n\n";
+    out << "Wire R and C are taken at the typical stack at every corner, with no temperature coefficient. "
+           "Each receiver's pin capacitance from the library is added at its node.\n\n";
+    out << "The current-source columns are empty: current-source driver not built yet.\n\n";
+    out << "Times are in ps, capacitances in fF and resistances in ohm. R_d is taken from the delay's slope "
+           "against load, or from the table's slew where the slope's R_d would be slower than the table even "
+           "with a step. Sink delays run from the input's threshold crossing to the sink's. Outside counts the "
+           "lookups of the last Ceff fit that fell beyond the table's grid.\n";
+
+    const std::vector<std::string> driver_header = {"edge", "R", "C_near", "C_far", "Ceff", "R_d", "R_d from",
+                                                    "Thevenin delay", "Thevenin slew", "current-source delay",
+                                                    "current-source slew", "outside"};
+    const std::vector<std::string> sink_header = {"sink", "edge", "Elmore", "Thevenin delay", "Thevenin slew",
+                                                  "current-source delay", "current-source slew"};
+
+    for (const wire::RcNet& net : parasitics.nets) {
+        out << "\n" << underline("Net " + net.name, '-') << "\n";
+        ReducedNet reduced = reduce_net(net, library);
+        const PiModel& pi = reduced.pi;
+        const wire::RcPin& driver = net.driver();
+
+        // Say what drives the net and whether its figures are left out
+        auto left_out = inputs.leave_out.find(net.name);
+        bool thevenin = !driver.cell.empty() && left_out == inputs.leave_out.end();
+        std::string from;
+        if (driver.cell.empty()) {
+            out << "Net " << net.name << " is driven by the port " << driver.name
+                << ", which has no cell, so it has no Thevenin figures.";
+        } else {
+            from = first_arc_input(library, driver.cell, driver.pin);
+            out << "Driver " << driver.name << " of cell " << driver.cell << ", arc " << from << " to " << driver.pin
+                << ".";
+        }
+        out << (pi.lumped ? " The pi model is lumped: " + pi.note + "." : "") << "\n";
+        if (left_out != inputs.leave_out.end())
+            out << "\nThe pi-based figures of net " << net.name << " at " << inputs.corner
+                << " are left out: " << left_out->second << "\n";
+
+        // Solve both edges
+        std::vector<std::vector<std::string>> driver_rows, sink_rows;
+        std::vector<StageResult> results;
+        for (bool rise : {true, false}) {
+            std::vector<std::string> row = {rise ? "rise" : "fall", ohms(pi.resistance), femtofarads(pi.c_near),
+                                            femtofarads(pi.c_far)};
+            if (thevenin) {
+                StageArc arc = read_arc(library, driver.cell, from, driver.pin, rise);
+                StageResult result = solve_stage(reduced, arc, library.header.thresholds, inputs.input_slew);
+                const TheveninStage& stage = result.stage;
+                row.insert(row.end(), {femtofarads(stage.ceff), ohms(stage.source.rd),
+                                       stage.source.rd_limited ? "slew" : "slope", picoseconds(stage.pin_delay),
+                                       picoseconds(stage.pin_slew), "", "", std::to_string(stage.lookups_outside)});
+                results.push_back(result);
+            } else {
+                row.resize(driver_header.size());
+            }
+            driver_rows.push_back(row);
+        }
+        std::vector<const wire::RcPin*> sinks = net.sinks();
+        for (size_t index = 0; index < sinks.size(); ++index) {
+            double elmore = elmore_delay(reduced.moments, sinks[index]->node);
+            for (size_t edge = 0; edge < 2; ++edge) {
+                std::vector<std::string> row = {sinks[index]->name, edge == 0 ? "rise" : "fall", picoseconds(elmore)};
+                if (thevenin) {
+                    const SinkFigures& sink = results[edge].sinks[index];
+                    row.insert(row.end(), {picoseconds(sink.delay), picoseconds(sink.slew), "", ""});
+                } else {
+                    row.resize(sink_header.size());
+                }
+                sink_rows.push_back(row);
+            }
+        }
+        out << "\n" << simple_table(driver_header, driver_rows);
+        if (!sink_rows.empty()) out << "\n" << simple_table(sink_header, sink_rows);
+    }
+    return out.str();
+}
+
+int run_stage(const Arguments& arguments) {
+    StageLibrary library = read_stage_library(arguments.get("lib"));
+    std::string spef_file = arguments.get("spef");
+    wire::Parasitics parasitics = spef::read_spef(spef_file);
+    const wire::RcNet& net = find_net(parasitics, arguments.get("net"), spef_file);
+    std::string edge = arguments.get("edge");
+    if (edge != "rise" && edge != "fall") throw Error("--edge must be rise or fall, got " + edge);
+    double input_slew = input_slew_of(arguments);
+    std::string cell = arguments.get("cell");
+
+    // Take the output pin from the net's driver when a cell drives it
+    const wire::RcPin& driver = net.driver();
+    if (!driver.cell.empty() && driver.cell != cell)
+        throw Error(spef_file + ": net " + net.name + " is driven by " + driver.name + " of cell " + driver.cell +
+                    ", not by " + cell);
+    std::string output = driver.cell.empty() ? "" : driver.pin;
+    StageArc arc = read_arc(library, cell, arguments.get("from"), output, edge == "rise");
+
+    ReducedNet reduced = reduce_net(net, library);
+    StageResult result = solve_stage(reduced, arc, library.header.thresholds, input_slew);
+    const TheveninStage& stage = result.stage;
+    print("net", net.name);
+    print("arc", cell + " " + arc.from + " to " + arc.output + " " + edge);
+    print("input_slew_ps", input_slew * 1e12);
+    print("lumped", reduced.pi.lumped ? "1" : "0");
+    print("r_ohm", reduced.pi.resistance);
+    print("c_near_fF", reduced.pi.c_near * 1e15);
+    print("c_far_fF", reduced.pi.c_far * 1e15);
+    print("ceff_fF", stage.ceff * 1e15);
+    print("rd_ohm", stage.source.rd);
+    print("rd_slope_ohm", stage.source.rd_slope);
+    print("rd_limited", stage.source.rd_limited ? "1" : "0");
+    print("start_ps", stage.source.start * 1e12);
+    print("ramp_ps", stage.source.ramp * 1e12);
+    print("iterations", std::to_string(stage.iterations));
+    print("pin_delay_ps", stage.pin_delay * 1e12);
+    print("pin_slew_ps", stage.pin_slew * 1e12);
+    for (const SinkFigures& sink : result.sinks) {
+        print("sink_" + sink.pin + "_elmore_ps", sink.elmore * 1e12);
+        print("sink_" + sink.pin + "_delay_ps", sink.delay * 1e12);
+        print("sink_" + sink.pin + "_slew_ps", sink.slew * 1e12);
+    }
+    print("lookups_outside", std::to_string(stage.lookups_outside));
+    return 0;
+}
+
+int run_report(const Arguments& arguments) {
+    std::string library_file = arguments.get("lib");
+    std::string spef_file = arguments.get("spef");
+    StageLibrary library = read_stage_library(library_file);
+    wire::Parasitics parasitics = spef::read_spef(spef_file);
+
+    ReportInputs inputs;
+    inputs.input_slew = input_slew_of(arguments);
+    inputs.command = "gupi report --lib " + library_file + " --spef " + spef_file + " --slew " + arguments.get("slew");
+
+    // Take the corner from the option or the library's default operating conditions
+    if (arguments.flag("corner")) {
+        inputs.corner = arguments.get("corner");
+        inputs.command += " --corner " + inputs.corner;
+    } else {
+        const liberty::Attribute* conditions = library.library.attribute("default_operating_conditions");
+        if (!conditions || conditions->values.empty())
+            throw Error(library_file + " has no default_operating_conditions, so give --corner");
+        inputs.corner = conditions->values.front();
+    }
+
+    // Read the nets left out at this corner
+    if (arguments.flag("leave-out")) {
+        std::string file = arguments.get("leave-out");
+        inputs.command += " --leave-out " + file;
+        for (const LeaveOutRow& row : read_leave_out(read_file(file), file)) {
+            bool known = std::any_of(parasitics.nets.begin(), parasitics.nets.end(),
+                                     [&](const wire::RcNet& net) { return net.name == row.net; });
+            if (!known)
+                throw Error(file + ":" + std::to_string(row.line) + ": net " + row.net + " is not in " + spef_file);
+            if (row.corner == inputs.corner) inputs.leave_out[row.net] = row.reason;
+        }
+    }
+    std::cout << net_report(parasitics, library, inputs);
+    return 0;
+}
+
+}  // namespace gupi::reduce

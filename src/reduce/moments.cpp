@@ -25,7 +25,7 @@ int root_of(std::vector<int>& parent, int node) {
 
 }  // namespace
 
-NetMoments net_moments(const wire::RcNet& net) {
+MergedNet merge_net(const wire::RcNet& net) {
     const int count = static_cast<int>(net.nodes.size());
     if (count == 0) throw Error("net " + net.name + " has no nodes");
     if (static_cast<int>(net.ground.size()) != count)
@@ -47,7 +47,10 @@ NetMoments net_moments(const wire::RcNet& net) {
     }
 
     // Number the merged nodes, the driver's first
-    std::vector<int> merged(count, -1);
+    MergedNet result;
+    result.driver = driver;
+    std::vector<int>& merged = result.merged;
+    merged.assign(count, -1);
     int merged_count = 0;
     merged[root_of(parent, driver)] = merged_count++;
     for (int node = 0; node < count; ++node)
@@ -55,7 +58,8 @@ NetMoments net_moments(const wire::RcNet& net) {
     for (int node = 0; node < count; ++node) merged[node] = merged[root_of(parent, node)];
 
     // Sum ground and coupling capacitance at each merged node
-    std::vector<double> capacitance(merged_count, 0.0);
+    std::vector<double>& capacitance = result.capacitance;
+    capacitance.assign(merged_count, 0.0);
     for (int node = 0; node < count; ++node) {
         if (!std::isfinite(net.ground[node]) || net.ground[node] < 0)
             throw Error("net " + net.name + ": node " + net.nodes[node] + " has " +
@@ -71,13 +75,19 @@ NetMoments net_moments(const wire::RcNet& net) {
         capacitance[merged[coupling.node]] += coupling.farads;
     }
 
-    // Find the nodes that resistors connect to the driver
-    std::vector<std::vector<int>> neighbours(merged_count);
-    for (const auto& resistor : net.resistors) {
+    // Keep the resistors between different merged nodes
+    for (int index = 0; index < static_cast<int>(net.resistors.size()); ++index) {
+        const auto& resistor = net.resistors[index];
         int from = merged[resistor.from], to = merged[resistor.to];
         if (from == to) continue;
-        neighbours[from].push_back(to);
-        neighbours[to].push_back(from);
+        result.conductances.push_back({from, to, 1.0 / resistor.ohms, index});
+    }
+
+    // Find the nodes that resistors connect to the driver
+    std::vector<std::vector<int>> neighbours(merged_count);
+    for (const auto& conductance : result.conductances) {
+        neighbours[conductance.from].push_back(conductance.to);
+        neighbours[conductance.to].push_back(conductance.from);
     }
     std::vector<bool> reached(merged_count, false);
     std::vector<int> stack{0};
@@ -95,16 +105,24 @@ NetMoments net_moments(const wire::RcNet& net) {
         if (!reached[merged[node]])
             throw Error("net " + net.name + ": node " + net.nodes[node] + " has no resistive path to the driver " +
                         net.driver().name);
+    return result;
+}
+
+NetMoments net_moments(const wire::RcNet& net) {
+    const MergedNet merged_net = merge_net(net);
+    const std::vector<int>& merged = merged_net.merged;
+    const std::vector<double>& capacitance = merged_net.capacitance;
+    const int count = static_cast<int>(net.nodes.size());
+    const int merged_count = static_cast<int>(capacitance.size());
 
     // Stamp the conductance matrix of the nodes other than the driver
     const int unknowns = merged_count - 1;
     std::vector<double> first(merged_count, 0.0), second(merged_count, 0.0);
     if (unknowns > 0) {
         std::vector<Eigen::Triplet<double>> entries;
-        for (const auto& resistor : net.resistors) {
-            int from = merged[resistor.from] - 1, to = merged[resistor.to] - 1;
-            if (from == to) continue;
-            double conductance = 1.0 / resistor.ohms;
+        for (const auto& branch : merged_net.conductances) {
+            int from = branch.from - 1, to = branch.to - 1;
+            double conductance = branch.siemens;
             if (from >= 0) entries.emplace_back(from, from, conductance);
             if (to >= 0) entries.emplace_back(to, to, conductance);
             if (from >= 0 && to >= 0) {
@@ -135,7 +153,7 @@ NetMoments net_moments(const wire::RcNet& net) {
 
     // Sum the admittance moments
     NetMoments moments;
-    moments.driver = driver;
+    moments.driver = merged_net.driver;
     for (int node = 0; node < merged_count; ++node) {
         moments.y1 += capacitance[node];
         moments.y2 += capacitance[node] * first[node];

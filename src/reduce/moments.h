@@ -21,9 +21,25 @@ struct NetMoments {
     int driver = -1;             // node of the driver pin
 };
 
-// Zero-ohm resistors short their nodes together. A node that no resistor path joins to the
-// driver, a negative or non-finite element and a net without one driver are gupi::Errors naming
-// the net.
+// A net's nodes joined over its zero-ohm resistors, the driver's joined node first. Ground and
+// coupling capacitance sum at each joined node, and every resistor between two different joined
+// nodes becomes a conductance. A node that no resistor path joins to the driver, a negative or
+// non-finite element and a net without one driver are gupi::Errors naming the net.
+struct MergedNet {
+    struct Conductance {
+        int from = -1;         // joined nodes
+        int to = -1;
+        double siemens = 0;
+        int resistor = -1;     // index in the net's resistors
+    };
+    int driver = -1;                   // net node of the driver pin
+    std::vector<int> merged;           // joined node of every net node
+    std::vector<double> capacitance;   // farads at every joined node
+    std::vector<Conductance> conductances;
+};
+MergedNet merge_net(const wire::RcNet& net);
+
+// The net is joined as merge_net joins it, with the same errors.
 NetMoments net_moments(const wire::RcNet& net);
 
 // The pi model C_near, R, C_far of the driving point: C_far = y2^2 / y3, R = -y3^2 / y2^3,

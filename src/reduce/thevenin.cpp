@@ -229,6 +229,8 @@ TheveninStage thevenin_stage(const ArcTables& tables, const Measure& measure, do
     stage.ceff = pi.c_near + pi.c_far;
     if (!(stage.ceff > 0)) throw Error("net " + net_name + " has no capacitance to drive");
     double previous = stage.ceff;
+    double last_change = 0;
+    double relaxation = 1;
 
     for (int iteration = 1; iteration <= max_iterations; ++iteration) {
         int outside = 0;
@@ -256,8 +258,12 @@ TheveninStage thevenin_stage(const ArcTables& tables, const Measure& measure, do
             stage.pin_slew = (upper - lower) / measure.slew_derate;
             return stage;
         }
+        // Halve the step each time it turns back, since the map can overshoot its fixed point
+        double change = next - stage.ceff;
+        if (change * last_change < 0) relaxation *= 0.5;
+        last_change = change;
         previous = stage.ceff;
-        stage.ceff = next;
+        stage.ceff += relaxation * change;
     }
     throw Error("net " + net_name + ": Ceff does not converge in " + std::to_string(max_iterations) +
                 " iterations (the last went from " + femtofarads(previous) + " to " + femtofarads(stage.ceff) + ")");

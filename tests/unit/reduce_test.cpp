@@ -503,11 +503,12 @@ TEST(ReduceCeff, IterationLimitIsAnErrorNamingTheNet) {
     EXPECT_NE(message.find("net slow_net: Ceff does not converge in 1 iterations"), std::string::npos) << message;
 }
 
-TEST(ReduceCeff, PathologicalTableOscillatesAndThrows) {
+TEST(ReduceCeff, PathologicalTableSettlesWithHalvedSteps) {
     // Below 30 fF the delay grows by 20 kohm ln 2 per farad with a 2 ns slew, a slow source that
     // lets the far capacitance charge and puts Ceff high; above 31 fF it grows by 100 ohm ln 2
-    // with a 10 ps slew, a fast source that leaves C_far behind and puts Ceff low. Ceff jumps
-    // between the two sides and never settles.
+    // with a 10 ps slew, a fast source that leaves C_far behind and puts Ceff low. Full steps
+    // jump between the two sides, so the iteration halves its step each time it turns back and
+    // settles between 30 and 31 fF, where the table joins the two sides.
     liberty::Table delay = table_ps_ff({10, 1000}, {1, 30, 31, 300},
                                        {10, 412.02, 412.09, 430.73, 10, 412.02, 412.09, 430.73});
     liberty::Table slew = table_ps_ff({10, 1000}, {1, 30, 31, 300}, {2000, 2000, 10, 10, 2000, 2000, 10, 10});
@@ -515,8 +516,15 @@ TEST(ReduceCeff, PathologicalTableOscillatesAndThrows) {
     pi.c_near = 5e-15;
     pi.resistance = 5000;
     pi.c_far = 100e-15;
-    std::string message = error_of([&] { thevenin_stage({&delay, &slew}, twenty_eighty, 50e-12, pi, "wobble"); });
-    EXPECT_NE(message.find("net wobble: Ceff does not converge in 30 iterations"), std::string::npos) << message;
+    TheveninStage stage = thevenin_stage({&delay, &slew}, twenty_eighty, 50e-12, pi, "wobble");
+    EXPECT_GT(stage.ceff, 30e-15);
+    EXPECT_LT(stage.ceff, 31e-15);
+    EXPECT_GT(stage.iterations, 3);
+    double charge = pi.c_near * 0.5 + pi.c_far * far_voltage(stage.source, pi, stage.pin_delay);
+    EXPECT_NEAR(charge / 0.5, stage.ceff, 1e-3 * stage.ceff);
+    // Check that the same table still fails at a limit too small to settle
+    std::string message = error_of([&] { thevenin_stage({&delay, &slew}, twenty_eighty, 50e-12, pi, "wobble", 3); });
+    EXPECT_NE(message.find("net wobble: Ceff does not converge in 3 iterations"), std::string::npos) << message;
 }
 
 TEST(ReduceCeff, SwappedPiChangesThePinDelay) {

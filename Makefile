@@ -10,7 +10,7 @@ BUILD   := build/cmake
 GUPI    := $(BUILD)/gupi
 SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
 
-.PHONY: all build tech wire-table field-solver test grid lib charz merge midpoints signoff check clean
+.PHONY: all build tech wire-table field-solver playback driver test grid lib charz merge midpoints signoff check clean
 
 # Run the main job: characterise the cells and merge one library a corner
 all: charz merge
@@ -68,6 +68,16 @@ merge: build
 midpoints: build
 	for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  $(GUPI) midpoints --cell $$cell --corner $$corner $(SIM) 2>/dev/null || exit 1; \
+	done; done
+
+# Play the pi model and Ceff of every test net back against its ladder in ngspice
+playback: build
+	$(GUPI) playback $(SIM)
+
+# Measure the driver current tables and fit their output networks
+driver: build
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(GUPI) driver --cell $$cell --corner $$corner $(SIM) || exit 1; \
 	done; done
 
 signoff:

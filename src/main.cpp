@@ -1,7 +1,9 @@
 // The gupi command
 #include "charz/characterise.h"
+#include "charz/driver_command.h"
 #include "liberty/header.h"
 #include "liberty/model.h"
+#include "reduce/command.h"
 #include "spice/runner.h"
 #include "spef/command.h"
 #include "spice/template.h"
@@ -10,6 +12,7 @@
 #include "util/error.h"
 #include "util/text.h"
 #include "verify/pending.h"
+#include "verify/playback.h"
 #include "wire/command.h"
 
 #include <iostream>
@@ -26,6 +29,7 @@ const char* usage =
     "  characterise --cell CELL --corner CORNER --out DIR\n"
     "                                                  write DIR/CORNER/CELL.lib and its report\n"
     "  midpoints --cell CELL --corner CORNER            simulate every grid cell's centre against the tables\n"
+    "  driver --cell CELL --corner CORNER [--out DIR]  write the held-output current tables under DIR (build/driver)\n"
     "  simulate TEMPLATE --name NAME --expect A,B [KEY=VALUE...]\n"
     "                                                  render a deck, run it and print the expected values\n"
     "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
@@ -37,6 +41,11 @@ const char* usage =
     "  extract --def FILE --tech FILE --out DIR [--cells LEF] [--segments N]\n"
     "                                                  write the SPEF and the five forms of every routed net\n"
     "  nets --spef FILE                                print each net's pins and total R and C\n"
+    "  stage --lib FILE --cell CELL --from PIN --edge rise|fall --slew NS --spef FILE --net NET\n"
+    "                                                  print the pi model, Thevenin driver and sinks of one net\n"
+    "  report --lib FILE --spef FILE --slew NS [--corner NAME] [--leave-out FILE]\n"
+    "                                                  print the net report of every net\n"
+    "  playback [--nets L] [--cells L] [--corners L] [--figures L]  play the pi model and Ceff back in ngspice\n"
     "\n"
     "Simulation options:\n"
     "  --jobs N          workers in the pool (default 1)\n"
@@ -212,12 +221,16 @@ int main(int argc, char** argv) {
         if (command == "merge") return run_merge(arguments);
         if (command == "simulate") return run_simulate(arguments);
         if (command == "midpoints") return run_midpoints(arguments);
+        if (command == "driver") return gupi::charz::run_driver(arguments);
         if (command == "header") return run_header(arguments);
         if (command == "pending") return run_pending(arguments);
         if (command == "tech") return gupi::tech::run_tech(arguments);
         if (command == "rc") return gupi::wire::run_rc(arguments);
         if (command == "extract") return gupi::wire::run_extract(arguments);
         if (command == "nets") return gupi::spef::run_nets(arguments);
+        if (command == "stage") return gupi::reduce::run_stage(arguments);
+        if (command == "report") return gupi::reduce::run_report(arguments);
+        if (command == "playback") return gupi::verify::run_playback(arguments);
         std::cerr << "gupi: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

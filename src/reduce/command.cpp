@@ -1,6 +1,7 @@
 // The gupi stage and report commands
 #include "reduce/command.h"
 
+#include "reduce/current_source_stage.h"
 #include "reduce/moments.h"
 #include "spef/spef.h"
 #include "util/error.h"
@@ -10,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -367,6 +369,22 @@ std::string net_report(const wire::Parasitics& parasitics, const StageLibrary& l
     return out.str();
 }
 
+CurrentSourceStage run_current_source(const ReducedNet& reduced, const StageArc& arc,
+                                      const liberty::Thresholds& thresholds, double input_slew,
+                                      const StageResult& thevenin, const charz::DriverTables& tables) {
+    Measure measure = edge_measure(thresholds, arc.rise);
+
+    // Expect the faster of the Thevenin pin slew and the NLDM slew at the total load
+    int outside = 0;
+    double nldm_slew = table_value(arc.slew, input_slew, reduced.moments.y1, outside);
+    double expected_slew = std::min(thevenin.stage.pin_slew, nldm_slew);
+
+    // Stop two Thevenin slews past the latest Thevenin delay
+    double first_stop = thevenin.stage.pin_delay + 2 * thevenin.stage.pin_slew;
+    for (const SinkFigures& sink : thevenin.sinks) first_stop = std::max(first_stop, sink.delay + 2 * sink.slew);
+    return current_source_stage(reduced.net, tables, measure, input_slew, expected_slew, first_stop);
+}
+
 int run_stage(const Arguments& arguments) {
     StageLibrary library = read_stage_library(arguments.get("lib"));
     std::string spef_file = arguments.get("spef");
@@ -410,6 +428,34 @@ int run_stage(const Arguments& arguments) {
         print("sink_" + sink.pin + "_slew_ps", sink.slew * 1e12);
     }
     print("lookups_outside", std::to_string(stage.lookups_outside));
+
+    // Solve the current-source driver when its tables exist
+    std::string corner;
+    if (arguments.flag("corner")) {
+        corner = arguments.get("corner");
+    } else {
+        const liberty::Attribute* conditions = library.library.attribute("default_operating_conditions");
+        if (!conditions || conditions->values.empty())
+            throw Error(library.file + " has no default_operating_conditions, so give --corner");
+        corner = conditions->values.front();
+    }
+    std::optional<charz::DriverTables> tables =
+        find_driver_tables(arguments.get("driver", "build/driver"), corner, cell, arc.from, arc.output, edge);
+    if (!tables) {
+        print("csm", "not characterised");
+        return 0;
+    }
+    CurrentSourceStage csm = run_current_source(reduced, arc, library.header.thresholds, input_slew, result, *tables);
+    print("csm_step_ps", csm.step * 1e12);
+    print("csm_stop_ps", csm.stop * 1e12);
+    print("csm_stop_doublings", std::to_string(csm.stop_doublings));
+    print("csm_pin_delay_ps", csm.pin_delay * 1e12);
+    print("csm_pin_slew_ps", csm.pin_slew * 1e12);
+    for (const SinkFigures& sink : csm.sinks) {
+        print("csm_sink_" + sink.pin + "_delay_ps", sink.delay * 1e12);
+        print("csm_sink_" + sink.pin + "_slew_ps", sink.slew * 1e12);
+    }
+    print("csm_slews_outside", std::to_string(csm.slews_outside));
     return 0;
 }
 
@@ -434,16 +480,15 @@ int run_report(const Arguments& arguments) {
         inputs.corner = conditions->values.front();
     }
 
-    // Read the nets left out at this corner
+    // Read the nets left out at this corner. One leave-out file serves the SPEFs of all test
+    // nets, so rows of nets that this SPEF does not hold are passed over.
     if (arguments.flag("leave-out")) {
         std::string file = arguments.get("leave-out");
         inputs.command += " --leave-out " + file;
         for (const LeaveOutRow& row : read_leave_out(read_file(file), file)) {
             bool known = std::any_of(parasitics.nets.begin(), parasitics.nets.end(),
                                      [&](const wire::RcNet& net) { return net.name == row.net; });
-            if (!known)
-                throw Error(file + ":" + std::to_string(row.line) + ": net " + row.net + " is not in " + spef_file);
-            if (row.corner == inputs.corner) inputs.leave_out[row.net] = row.reason;
+            if (known && row.corner == inputs.corner) inputs.leave_out[row.net] = row.reason;
         }
     }
     std::cout << net_report(parasitics, library, inputs);

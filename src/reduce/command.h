@@ -3,7 +3,9 @@
 
 #include "liberty/header.h"
 #include "liberty/parser.h"
+#include "charz/driver_tables.h"
 #include "liberty/table.h"
+#include "reduce/current_source_stage.h"
 #include "reduce/thevenin.h"
 #include "util/arguments.h"
 #include "wire/rc_net.h"
@@ -75,6 +77,13 @@ struct StageResult {
 StageResult solve_stage(const ReducedNet& reduced, const StageArc& arc, const liberty::Thresholds& thresholds,
                         double input_slew);
 
+// The current-source figures of the stage on the net's RC tree. The step follows from the faster
+// of the Thevenin pin slew and the NLDM slew at the net's total load, and the first stop lies two
+// Thevenin slews past the latest of the Thevenin pin and sink delays.
+CurrentSourceStage run_current_source(const ReducedNet& reduced, const StageArc& arc,
+                                      const liberty::Thresholds& thresholds, double input_slew,
+                                      const StageResult& thevenin, const charz::DriverTables& tables);
+
 // Nets left out of the pi-based figures, one row per line "NET/CORNER reason". Blank lines and
 // lines starting with # are skipped. A line without a slash, a net, a corner or a reason, and a
 // key given twice, are gupi::Errors naming the file and line.
@@ -96,6 +105,9 @@ struct ReportInputs {
 std::string net_report(const wire::Parasitics& parasitics, const StageLibrary& library, const ReportInputs& inputs);
 
 // gupi stage --lib FILE --cell CELL --from PIN --edge rise|fall --slew NS --spef FILE --net NET
+//            [--driver DIR] [--corner NAME]
+// The current-source figures come from DIR/CORNER/CELL.FROM.TO.EDGE.current (DIR build/driver,
+// CORNER the library's default operating conditions) and are left out when it does not exist.
 int run_stage(const Arguments& arguments);
 
 // gupi report --lib FILE --spef FILE --slew NS [--corner NAME] [--leave-out FILE]

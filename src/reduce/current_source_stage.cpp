@@ -1,0 +1,173 @@
+// Current-source stage figures
+#include "reduce/current_source_stage.h"
+
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+namespace gupi::reduce {
+
+namespace {
+
+constexpr double grid_match = 1e-6;
+constexpr double steps_a_slew = 50;
+
+// The row of the table's slew axis at the slew, or -1
+int row_of(const liberty::Table& table, double input_slew) {
+    for (std::size_t i = 0; i < table.index_1.size(); ++i)
+        if (std::abs(table.index_1[i] - input_slew) <= grid_match * std::abs(table.index_1[i]))
+            return static_cast<int>(i);
+    return -1;
+}
+
+// Whether the waveform reaches the level in the edge's direction
+bool reaches(const std::vector<double>& volts, double level, bool rising) {
+    for (double value : volts)
+        if (rising ? value >= level : value <= level) return true;
+    return false;
+}
+
+// Whether the pin and every sink have crossed their last slew threshold
+bool all_crossed(const TreeWaveforms& waveforms, const Measure& measure, double vdd, bool rising) {
+    double last = (rising ? measure.slew_upper : measure.slew_lower) * vdd;
+    if (!reaches(waveforms.pin, last, rising)) return false;
+    for (const auto& sink : waveforms.sinks)
+        if (!reaches(sink, last, rising)) return false;
+    return true;
+}
+
+EdgeFigures figures_of(const TreeWaveforms& waveforms, const std::vector<double>& volts, const Measure& measure,
+                       double vdd, bool rising) {
+    return edge_figures(waveforms.times, volts, vdd, rising, measure.delay_threshold, measure.slew_lower,
+                        measure.slew_upper, measure.slew_derate);
+}
+
+// The line of the first header entry with the key, or 0
+int header_line(const std::string& text, const std::string& key) {
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::vector<std::string> words = split_whitespace(line);
+        if (!words.empty() && words[0] == key) return number;
+    }
+    return 0;
+}
+
+}  // namespace
+
+NldmFigures nldm_row(const ArcTables& tables, double input_slew, const std::string& context) {
+    if (!tables.delay || !tables.slew) throw Error(context + ": the arc has no delay or slew table");
+    const liberty::Table& delay = *tables.delay;
+    const liberty::Table& slew = *tables.slew;
+    if (delay.index_1 != slew.index_1 || delay.index_2 != slew.index_2)
+        throw Error(context + ": the delay and slew tables have different axes");
+    int row = row_of(delay, input_slew);
+    if (row < 0)
+        throw Error(context + ": input slew " + format_number(input_slew * 1e9) +
+                    " ns is not on the library's slew axis");
+    NldmFigures figures;
+    figures.loads = delay.index_2;
+    for (std::size_t j = 0; j < delay.index_2.size(); ++j) {
+        figures.delays.push_back(delay.at(static_cast<std::size_t>(row), j));
+        figures.slews.push_back(slew.at(static_cast<std::size_t>(row), j));
+    }
+    return figures;
+}
+
+CurrentSourceStage current_source_stage(const wire::RcNet& net, const charz::DriverTables& tables,
+                                        const Measure& measure, double input_slew, double expected_slew,
+                                        double first_stop) {
+    if (!(expected_slew > 0) || !std::isfinite(expected_slew))
+        throw Error("net " + net.name + ": the expected slew is " + format_number(expected_slew) +
+                    " s; it must be positive");
+    bool rising = tables.edge == "rise";
+    charz::DriverTables::Bracket bracket = tables.bracket(input_slew);
+
+    // Step a fiftieth of the expected swing
+    CurrentSourceStage stage;
+    double swing = expected_slew * measure.slew_derate;
+    stage.step = std::min(swing, expected_slew) / steps_a_slew;
+    TreeSolveOptions options;
+    options.step = stage.step;
+    options.start = std::min(bracket.lower->times.front(), bracket.upper->times.front());
+    options.stop = std::max(first_stop, options.start + stage.step);
+
+    // Solve both tables, doubling the stop until every node crosses
+    std::vector<const charz::CurrentTable*> solved = {bracket.lower};
+    if (bracket.upper != bracket.lower) solved.push_back(bracket.upper);
+    std::vector<TreeWaveforms> waveforms;
+    while (true) {
+        waveforms.clear();
+        bool crossed = true;
+        for (const charz::CurrentTable* table : solved) {
+            waveforms.push_back(solve_tree(net, *table, tables.vdd, rising, options));
+            crossed = crossed && all_crossed(waveforms.back(), measure, tables.vdd, rising);
+        }
+        if (crossed) break;
+        if (stage.stop_doublings == stop_doubling_limit)
+            throw Error("net " + net.name + ": the pin or a sink has not crossed its last slew threshold by " +
+                        format_number(options.stop * 1e12) + " ps, after " + std::to_string(stop_doubling_limit) +
+                        " doublings of the stop");
+        options.stop = options.start + 2 * (options.stop - options.start);
+        ++stage.stop_doublings;
+    }
+    stage.stop = options.stop;
+
+    // Interpolate linearly in the slew
+    double weight = solved.size() == 1 ? 0 : bracket.weight;
+    auto blend = [&](const std::vector<double>& (*pick)(const TreeWaveforms&, std::size_t), std::size_t sink) {
+        EdgeFigures lower = figures_of(waveforms.front(), pick(waveforms.front(), sink), measure, tables.vdd, rising);
+        EdgeFigures upper = figures_of(waveforms.back(), pick(waveforms.back(), sink), measure, tables.vdd, rising);
+        EdgeFigures result;
+        result.delay = (1 - weight) * lower.delay + weight * upper.delay;
+        result.slew = (1 - weight) * lower.slew + weight * upper.slew;
+        return result;
+    };
+    auto pin_of = [](const TreeWaveforms& solve, std::size_t) -> const std::vector<double>& { return solve.pin; };
+    auto sink_of = [](const TreeWaveforms& solve, std::size_t sink) -> const std::vector<double>& {
+        return solve.sinks[sink];
+    };
+    EdgeFigures pin = blend(pin_of, 0);
+    stage.pin_delay = pin.delay;
+    stage.pin_slew = pin.slew;
+    std::vector<const wire::RcPin*> sinks = net.sinks();
+    for (std::size_t index = 0; index < sinks.size(); ++index) {
+        EdgeFigures figures = blend(sink_of, index);
+        SinkFigures sink;
+        sink.pin = sinks[index]->name;
+        sink.delay = figures.delay;
+        sink.slew = figures.slew;
+        stage.sinks.push_back(sink);
+    }
+    stage.slews_outside = bracket.outside ? 1 : 0;
+    return stage;
+}
+
+std::optional<charz::DriverTables> find_driver_tables(const std::string& directory, const std::string& corner,
+                                                      const std::string& cell, const std::string& from,
+                                                      const std::string& to, const std::string& edge) {
+    std::string path = directory + "/" + corner + "/" + cell + "." + from + "." + to + "." + edge + ".current";
+    if (!std::filesystem::exists(path)) return std::nullopt;
+    std::string text = read_file(path);
+    charz::DriverTables tables = charz::parse_driver_tables(text, path);
+
+    // Refuse a file that holds another arc
+    auto refuse = [&](const std::string& key, const std::string& found, const std::string& wanted) {
+        if (found != wanted)
+            throw Error(path + ":" + std::to_string(header_line(text, key)) + ": " + key + " is '" + found +
+                        "', not '" + wanted + "'");
+    };
+    refuse("corner", tables.corner, corner);
+    refuse("cell", tables.cell, cell);
+    refuse("arc", tables.from_pin + " " + tables.to_pin, from + " " + to);
+    refuse("edge", tables.edge, edge);
+    return tables;
+}
+
+}  // namespace gupi::reduce

@@ -1,0 +1,327 @@
+// Playback of the pi model and Ceff
+#include "verify/playback.h"
+
+#include "charz/characterise.h"
+#include "spice/template.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <sstream>
+
+namespace gupi::verify {
+
+namespace {
+
+std::string picoseconds(double seconds, int digits = 4) { return format_number(seconds * 1e12, digits); }
+
+// A share as a percentage with one decimal, such as "12.3%"
+std::string percentage(double share) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.1f%%", std::fabs(share) * 100);
+    return text;
+}
+
+// Whether the text holds the percentage as a number of its own, so "12%" is not found in "112%".
+bool gives_percentage(const std::string& text, const std::string& percentage) {
+    for (size_t at = text.find(percentage); at != std::string::npos; at = text.find(percentage, at + 1)) {
+        if (at == 0) return true;
+        char before = text[at - 1];
+        if (!std::isdigit(static_cast<unsigned char>(before)) && before != '.') return true;
+    }
+    return false;
+}
+
+std::string leave_out_reason(const LeaveOut& leave_out) {
+    const FigureResult& worst = leave_out.worst;
+    double error = figure_error(worst);
+    return std::string(leave_out_prefix) + " " + std::to_string(leave_out.misses.size()) + " of " +
+           std::to_string(leave_out.figures) + " figures miss 5% or 2 ps, worst " + figure_name(worst.figure) +
+           " of " + worst.where.cell + " at " + picoseconds(worst.where.input_slew, 3) + " ps input " +
+           (worst.where.input_rise ? "rise" : "fall") + ", " + leave_out.measured + (error < 0 ? " low" : " high") +
+           " (" + picoseconds(std::fabs(error), 3) + " ps)";
+}
+
+charz::Sense sense_from_name(const std::string& name, const std::string& where) {
+    if (name == "positive_unate") return charz::Sense::positive_unate;
+    if (name == "negative_unate") return charz::Sense::negative_unate;
+    throw Error(where + ": sense '" + name + "' is not unate");
+}
+
+}  // namespace
+
+std::string figure_name(Figure figure) {
+    switch (figure) {
+    case Figure::pi_delay: return "pi_delay";
+    case Figure::pi_slew: return "pi_slew";
+    case Figure::ceff_delay: return "ceff_delay";
+    }
+    return "";
+}
+
+Figure figure_from_name(const std::string& name) {
+    for (Figure figure : held_figures())
+        if (figure_name(figure) == name) return figure;
+    throw Error("unknown figure '" + name + "': the figures are pi_delay, pi_slew and ceff_delay");
+}
+
+std::vector<Figure> held_figures() { return {Figure::pi_delay, Figure::pi_slew, Figure::ceff_delay}; }
+
+std::string PlaybackCase::key() const { return net + "/" + corner; }
+
+std::string PlaybackCase::text() const {
+    return key() + " " + cell + " input " + picoseconds(input_slew, 3) + " ps " + (input_rise ? "rise" : "fall");
+}
+
+double playback_bound(double ladder) { return std::max(bound_share * std::fabs(ladder), bound_floor); }
+
+double figure_error(const FigureResult& result) { return result.model.value() - result.ladder.value(); }
+
+double share_of_bound(const FigureResult& result) {
+    return std::fabs(figure_error(result)) / playback_bound(result.ladder.value());
+}
+
+bool within_bound(const FigureResult& result) { return share_of_bound(result) <= 1; }
+
+std::string pending_key(const std::string& net_corner) {
+    return std::string("project:") + leave_out_check + ":" + net_corner;
+}
+
+Judgement judge_playback(const std::vector<FigureResult>& results, const std::vector<PendingRow>& rows,
+                         const std::string& pending_name, const Coverage& coverage) {
+    // Group the misses by net and corner
+    std::map<std::string, LeaveOut> by_key;
+    std::map<std::string, int> figures;
+    for (const auto& result : results) {
+        if (!result.ladder || !result.model)
+            throw Error("no playback result for " + result.where.text() + " " + figure_name(result.figure) +
+                        (result.ladder ? "" : " (ladder)") + (result.model ? "" : " (model)"));
+        std::string key = result.where.key();
+        ++figures[key];
+        if (within_bound(result)) continue;
+        LeaveOut& leave_out = by_key[key];
+        leave_out.key = key;
+        if (leave_out.misses.empty() || share_of_bound(result) > share_of_bound(leave_out.worst))
+            leave_out.worst = result;
+        leave_out.misses.push_back(result);
+    }
+
+    Judgement judgement;
+    for (auto& [key, leave_out] : by_key) {
+        leave_out.figures = figures[key];
+        leave_out.measured = percentage(figure_error(leave_out.worst) / leave_out.worst.ladder.value());
+        leave_out.reason = leave_out_reason(leave_out);
+        judgement.leave_outs.push_back(leave_out);
+    }
+
+    // Find the rows of the leave-outs
+    std::map<std::string, const PendingRow*> row_of;
+    for (const auto& row : rows) {
+        std::vector<std::string> parts = split(row.key, ':');
+        if (parts.size() < 2 || parts[0] != "project" || parts[1] != leave_out_check) continue;
+        std::string where = pending_name + ":" + std::to_string(row.line) + ": ";
+        if (parts.size() != 3 || split(parts[2], '/').size() != 2) {
+            judgement.problems.push_back(where + "key '" + row.key + "' is not project:pi_figures:NET/CORNER");
+            continue;
+        }
+        if (row_of.count(parts[2])) {
+            judgement.problems.push_back(where + "row " + row.key + " is there twice");
+            continue;
+        }
+        row_of[parts[2]] = &row;
+    }
+
+    // Hold each leave-out to its row
+    for (const auto& leave_out : judgement.leave_outs) {
+        auto found = row_of.find(leave_out.key);
+        if (found == row_of.end()) {
+            judgement.problems.push_back(pending_name + ": no row for " + leave_out.key + ", which misses the bound; add: " +
+                                         pending_key(leave_out.key) + "  " + leave_out.reason);
+            continue;
+        }
+        const PendingRow& row = *found->second;
+        std::string where = pending_name + ":" + std::to_string(row.line) + ": ";
+        if (!starts_with(row.reason, leave_out_prefix))
+            judgement.problems.push_back(where + "the reason of " + row.key + " does not start with '" +
+                                         leave_out_prefix + "'");
+        else if (!gives_percentage(row.reason, leave_out.measured))
+            judgement.problems.push_back(where + "the reason of " + row.key + " does not give the measured error " +
+                                         leave_out.measured + "; measured: " + leave_out.reason);
+    }
+
+    // Find rows whose net and corner no longer miss
+    for (const auto& [key, row] : row_of) {
+        if (by_key.count(key)) continue;
+        if (!coverage.whole && !coverage.complete.count(key)) continue;
+        judgement.problems.push_back(pending_name + ":" + std::to_string(row->line) + ": " + row->key +
+                                     " stands but no figure of " + key + " misses the bound; remove the row");
+    }
+    return judgement;
+}
+
+// The worst error of each figure for each net, cell and corner, as a table for doc/reducer.rst
+std::string playback_table(const std::vector<FigureResult>& results, const std::vector<Figure>& figures,
+                       const std::string& generated_by) {
+    struct Row {
+        std::string net, cell, corner;
+        std::map<Figure, const FigureResult*> worst;
+    };
+    std::vector<Row> rows;
+    for (const auto& result : results) {
+        if (!result.ladder || !result.model) continue;
+        const PlaybackCase& where = result.where;
+        auto found = std::find_if(rows.begin(), rows.end(), [&](const Row& row) {
+            return row.net == where.net && row.cell == where.cell && row.corner == where.corner;
+        });
+        if (found == rows.end()) {
+            rows.push_back({where.net, where.cell, where.corner, {}});
+            found = rows.end() - 1;
+        }
+        const FigureResult*& kept = found->worst[result.figure];
+        if (!kept || share_of_bound(result) > share_of_bound(*kept)) kept = &result;
+    }
+
+    std::ostringstream out;
+    out << ".. Generated by " << generated_by << ". Do not edit.\n\n";
+    out << ".. list-table::\n   :header-rows: 1\n\n   * - Net\n     - Driver\n     - Corner\n";
+    for (Figure figure : figures) out << "     - Worst " << figure_name(figure) << "\n";
+    for (const auto& row : rows) {
+        out << "   * - " << row.net << "\n     - " << row.cell << "\n     - " << row.corner << "\n";
+        for (Figure figure : figures) {
+            auto found = row.worst.find(figure);
+            if (found == row.worst.end()) {
+                out << "     - \n";
+                continue;
+            }
+            const FigureResult& result = *found->second;
+            double error = figure_error(result);
+            out << "     - " << format_number(100 * error / std::fabs(result.ladder.value()), 3) << "% ("
+                << format_number(error * 1e12, 3) << " ps)" << (within_bound(result) ? "" : ", miss") << "\n";
+        }
+    }
+    return out.str();
+}
+
+std::string leave_out_text(const Judgement& judgement, const std::vector<PendingRow>& rows,
+                           const std::string& generated_by) {
+    std::string text = "# Generated by " + generated_by + ". Do not edit. Lines: NET/CORNER reason.\n";
+    for (const auto& leave_out : judgement.leave_outs)
+        for (const auto& row : rows)
+            if (row.key == pending_key(leave_out.key)) text += leave_out.key + " " + row.reason + "\n";
+    return text;
+}
+
+std::vector<double> interval_midpoints(const std::vector<double>& slews, const std::vector<int>& intervals,
+                                       const std::string& grid_name) {
+    std::vector<double> midpoints;
+    for (int interval : intervals) {
+        if (interval < 1 || static_cast<size_t>(interval) >= slews.size())
+            throw Error(grid_name + ": no slew interval " + std::to_string(interval) + " among " +
+                        std::to_string(slews.size()) + " slews");
+        double low = slews[interval - 1];
+        double high = slews[interval];
+        if (!(low > 0 && high > low))
+            throw Error(grid_name + ": slews " + format_number(low) + " and " + format_number(high) +
+                        " are not positive and increasing");
+        midpoints.push_back(std::sqrt(low * high));
+    }
+    return midpoints;
+}
+
+ArcRecord read_arc_record(const std::string& text, const std::string& file_name, const std::string& pin) {
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::vector<std::string> words = split_whitespace(line);
+        if (words.empty() || words[0] != "arc") continue;
+        std::string where = file_name + ":" + std::to_string(number);
+        if (words.size() < 7 || words[2] != "->" || words[5] != "state")
+            throw Error(where + ": garbled arc line, expected 'arc PIN -> OUTPUT SENSE state STATE'");
+        if (words[1] != pin) continue;
+
+        // Read the side state, "none" for a single-input cell
+        ArcRecord record;
+        record.pin = pin;
+        record.output = words[3];
+        record.sense = sense_from_name(words[4], where);
+        if (words.size() == 7 && words[6] == "none") return record;
+        for (size_t i = 6; i < words.size(); ++i) {
+            std::vector<std::string> pair = split(words[i], '=');
+            if (pair.size() != 2 || pair[0].empty() || (pair[1] != "0" && pair[1] != "1"))
+                throw Error(where + ": side state '" + words[i] + "' is not PIN=0 or PIN=1");
+            record.state[pair[0]] = pair[1] == "1";
+        }
+        return record;
+    }
+    throw Error(file_name + ": no arc from pin " + pin);
+}
+
+std::string instance_nodes(const std::vector<std::string>& ports, const std::map<std::string, std::string>& nodes,
+                           const std::string& instance) {
+    std::string text;
+    for (const auto& port : ports) {
+        auto found = nodes.find(port);
+        if (found == nodes.end()) throw Error(instance + ": port " + port + " has no node");
+        if (!text.empty()) text += ' ';
+        text += found->second;
+    }
+    return text;
+}
+
+std::vector<std::string> deck_results() {
+    return {"ladder_delay", "ladder_slew", "pi_delay",      "pi_slew",    "ceff_delay",
+            "ceff_slew",    "settle_ladder", "settle_pi", "settle_ceff"};
+}
+
+std::string render_playback_deck(const std::string& project_root, const PlaybackDeck& deck) {
+    const liberty::Thresholds& thresholds = deck.thresholds;
+    const PlaybackCase& where = deck.where;
+    double vdd = deck.vdd;
+    double ramp = charz::ramp_time(thresholds, where.input_rise, where.input_slew);
+    double input_threshold = where.input_rise ? thresholds.input_rise : thresholds.input_fall;
+    double output_threshold = where.output_rise ? thresholds.output_rise : thresholds.output_fall;
+    double lower = where.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = where.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    std::map<std::string, std::string> values = {
+        {"cell", where.cell},
+        {"net", where.net},
+        {"corner", where.corner},
+        {"slew", format_number(where.input_slew)},
+        {"model_section", deck.model_section},
+        {"forms", deck.forms_path},
+        {"temperature", format_number(deck.temperature)},
+        {"vdd", format_number(vdd)},
+        {"side_sources", deck.side_sources},
+        {"start_level", where.input_rise ? "0" : format_number(vdd)},
+        {"end_level", where.input_rise ? format_number(vdd) : "0"},
+        {"ramp_start", format_number(input_ramp_start)},
+        {"ramp", format_number(ramp, 9)},
+        {"width", format_number(10 * deck.stop)},
+        {"period", format_number(20 * deck.stop)},
+        {"driver_ladder", deck.driver_ladder},
+        {"ladder_nodes", deck.ladder_nodes},
+        {"receivers", deck.receivers},
+        {"driver_pi", deck.driver_pi},
+        {"c_near", format_number(deck.c_near, 9)},
+        {"resistance", format_number(deck.resistance, 9)},
+        {"c_far", format_number(deck.c_far, 9)},
+        {"driver_ceff", deck.driver_ceff},
+        {"ceff", format_number(deck.ceff, 9)},
+        {"step", format_number(deck.stop / 2000)},
+        {"stop", format_number(deck.stop, 9)},
+        {"input_threshold", format_number(input_threshold * vdd, 9)},
+        {"output_threshold", format_number(output_threshold * vdd, 9)},
+        {"input_edge", where.input_rise ? "RISE" : "FALL"},
+        {"output_edge", where.output_rise ? "RISE" : "FALL"},
+        {"slew_from", format_number((where.output_rise ? lower : upper) * vdd, 9)},
+        {"slew_to", format_number((where.output_rise ? upper : lower) * vdd, 9)}};
+    return spice::render_file(project_root + "/decks/playback.sp", values);
+}
+
+}  // namespace gupi::verify

@@ -1,0 +1,155 @@
+// Playback of the pi model and Ceff
+#pragma once
+
+#include "charz/arcs.h"
+#include "liberty/header.h"
+#include "util/arguments.h"
+#include "verify/pending.h"
+
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace gupi::verify {
+
+// The figures held against the ladder: the driver pin delay and slew through the pi model, and
+// the driver pin delay into Ceff.
+enum class Figure { pi_delay, pi_slew, ceff_delay };
+
+std::string figure_name(Figure figure);
+Figure figure_from_name(const std::string& name);  // an unknown name is a gupi::Error
+std::vector<Figure> held_figures();
+
+// One playback case: a net driven by one cell's arc at one corner, from one input slew and edge.
+struct PlaybackCase {
+    std::string net;
+    std::string cell;
+    std::string corner;
+    double input_slew = 0;  // library slew, seconds
+    bool input_rise = true;
+    bool output_rise = true;
+
+    std::string key() const;   // NET/CORNER
+    std::string text() const;  // NET/CORNER CELL input SLEW ps EDGE
+};
+
+// One held figure of one case in seconds. A value that the run did not return is empty.
+struct FigureResult {
+    PlaybackCase where;
+    Figure figure = Figure::pi_delay;
+    std::optional<double> ladder;
+    std::optional<double> model;
+};
+
+// The bound of a figure: 5% of the ladder's figure or 2 ps, the larger.
+constexpr double bound_share = 0.05;
+constexpr double bound_floor = 2e-12;
+double playback_bound(double ladder);
+
+// Error of the model against the ladder, and that error over the bound. Both values must be there.
+double figure_error(const FigureResult& result);
+double share_of_bound(const FigureResult& result);
+bool within_bound(const FigureResult& result);
+
+// A net and corner with at least one miss, which the net report leaves out.
+struct LeaveOut {
+    std::string key;                   // NET/CORNER
+    int figures = 0;                   // figures judged on this net and corner
+    std::vector<FigureResult> misses;
+    FigureResult worst;                // the miss that uses most of its bound
+    std::string measured;              // the worst miss as a percentage with one decimal, such as "12.3%"
+    std::string reason;                // a reason for the pending row, from the measurement
+};
+
+// Rows of signoff/pending for the leave-outs.
+constexpr const char* leave_out_check = "pi_figures";
+constexpr const char* leave_out_prefix = "left out of the net report:";
+std::string pending_key(const std::string& net_corner);  // project:pi_figures:NET/CORNER
+
+// What the run covered. A row can be judged stale only for a net and corner that ran in full
+// (every cell, slew, edge and figure), or, after a run of the whole playback, for any key.
+struct Coverage {
+    std::set<std::string> complete;
+    bool whole = false;
+};
+
+struct Judgement {
+    std::vector<LeaveOut> leave_outs;   // in key order
+    std::vector<std::string> problems;  // each makes the command fail
+};
+
+// Judge every figure against its bound, group the misses by net and corner, and hold them to the
+// pending rows. Each leave-out needs a row project:pi_figures:NET/CORNER whose reason starts with
+// leave_out_prefix and gives the worst miss as a percentage with one decimal; a miss without its row, a row
+// without a miss and a row that does not give the measured error are problems. A figure without
+// a value is a gupi::Error naming its case.
+Judgement judge_playback(const std::vector<FigureResult>& results, const std::vector<PendingRow>& rows,
+                         const std::string& pending_name, const Coverage& coverage);
+
+// A reStructuredText table of the worst error of each figure for each net, driver cell and corner,
+// the worst being the figure that uses most of its bound. Figures without a value are left out.
+std::string playback_table(const std::vector<FigureResult>& results, const std::vector<Figure>& figures,
+                           const std::string& generated_by);
+
+// The leave-out file that gupi report reads: a generated-by comment, then one line "NET/CORNER
+// reason" for each leave-out, with the reason of its pending row.
+std::string leave_out_text(const Judgement& judgement, const std::vector<PendingRow>& rows,
+                           const std::string& generated_by);
+
+// Geometric midpoints of grid intervals, numbered from 1 (interval k lies between slews k-1 and k,
+// counted from 0). An interval beyond the grid is a gupi::Error.
+std::vector<double> interval_midpoints(const std::vector<double>& slews, const std::vector<int>& intervals,
+                                       const std::string& grid_name);
+
+// The side state and sense of one arc, from a characterisation report lib/CORNER/CELL.report.
+struct ArcRecord {
+    std::string pin;
+    std::string output;
+    charz::Sense sense = charz::Sense::positive_unate;
+    charz::PinState state;
+};
+ArcRecord read_arc_record(const std::string& text, const std::string& file_name, const std::string& pin);
+
+// The subcircuit ports of a cell instance mapped to deck nodes. A port that the map does not
+// name is a gupi::Error naming the instance.
+std::string instance_nodes(const std::vector<std::string>& ports, const std::map<std::string, std::string>& nodes,
+                           const std::string& instance);
+
+// Everything one playback deck needs.
+struct PlaybackDeck {
+    PlaybackCase where;
+    std::string model_section;
+    double temperature = 0;
+    double vdd = 0;
+    liberty::Thresholds thresholds;
+    std::string forms_path;              // the file holding NET_ladder
+    std::string side_sources;            // sources of the side inputs
+    std::string driver_ladder, driver_pi, driver_ceff;  // node lists of the three drivers
+    std::string ladder_nodes;            // node list of NET_ladder
+    std::string receivers;               // instance lines of the receivers on the ladder
+    double c_near = 0, resistance = 0, c_far = 0;
+    double ceff = 0;
+    double stop = 0;                     // transient stop time, seconds
+};
+
+// The input ramp starts here, as in the characteriser's decks.
+constexpr double input_ramp_start = 10e-12;
+
+// Names that the deck prints: the six figures and where each pin ends.
+std::vector<std::string> deck_results();
+
+// Render decks/playback.sp under the project root.
+std::string render_playback_deck(const std::string& project_root, const PlaybackDeck& deck);
+
+// gupi playback [--nets short,long,coupled,branched] [--cells sg13g2_buf_8,sg13g2_nand3b_1]
+//               [--corners tt,ss,ff] [--figures pi_delay,pi_slew,ceff_delay] [--pending FILE]
+//               [--cases DIR] [--tech FILE] [--out DIR] and the simulation options:
+// play the pi model and Ceff back against the ladder in ngspice, print every figure, write
+// OUT/results.txt and OUT/table.rst, and hold the misses to the pending list. Only a run of the
+// whole playback writes OUT/leave_out.txt. Returns 1 on a missing result or a disagreement with
+// the pending list.
+int run_playback(const Arguments& arguments);
+
+}  // namespace gupi::verify

@@ -1,0 +1,390 @@
+// Playback rule tests
+#include "verify/playback.h"
+
+#include "reduce/command.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+#include <vector>
+
+namespace gupi::verify {
+namespace {
+
+const std::string root = GUPI_SOURCE_DIR;
+const std::string cases = root + "/tests/cases/playback/";
+const std::string pending_name = "pending";
+
+using gupi::testing::error_of;
+
+FigureResult figure(Figure which, double ladder_ps, double model_ps, const std::string& net = "long",
+                    const std::string& corner = "ss") {
+    FigureResult result;
+    result.where = {net, "sg13g2_buf_8", corner, 35.9e-12, true, true};
+    result.figure = which;
+    result.ladder = ladder_ps * 1e-12;
+    result.model = model_ps * 1e-12;
+    return result;
+}
+
+PendingRow row(int line, const std::string& key, const std::string& reason) { return PendingRow{line, key, reason}; }
+
+Coverage complete(const std::vector<std::string>& keys) {
+    Coverage coverage;
+    coverage.complete.insert(keys.begin(), keys.end());
+    return coverage;
+}
+
+bool has_problem(const Judgement& judgement, const std::string& text) {
+    for (const auto& problem : judgement.problems)
+        if (problem.find(text) != std::string::npos) return true;
+    return false;
+}
+
+std::string problems_of(const Judgement& judgement) {
+    std::string text;
+    for (const auto& problem : judgement.problems) text += problem + "\n";
+    return text;
+}
+
+TEST(VerifyPlayback, BoundIsFivePercentOrTwoPicoseconds) {
+    EXPECT_DOUBLE_EQ(playback_bound(100e-12), 5e-12);
+    EXPECT_DOUBLE_EQ(playback_bound(-100e-12), 5e-12);
+    EXPECT_DOUBLE_EQ(playback_bound(20e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(playback_bound(40e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(playback_bound(0), 2e-12);
+}
+
+// Check each figure with the bound at 5% (ladder 100 ps) and at 2 ps (ladder 20 ps)
+TEST(VerifyPlayback, FigureJustInsideTheBoundPasses) {
+    for (Figure which : {Figure::pi_delay, Figure::pi_slew, Figure::ceff_delay}) {
+        std::vector<FigureResult> results = {figure(which, 100, 104.99), figure(which, 100, 95.01),
+                                             figure(which, 20, 21.99), figure(which, 20, 18.01)};
+        Judgement judgement = judge_playback(results, {}, pending_name, complete({"long/ss"}));
+        EXPECT_TRUE(judgement.leave_outs.empty()) << figure_name(which);
+        EXPECT_TRUE(judgement.problems.empty()) << problems_of(judgement);
+    }
+}
+
+TEST(VerifyPlayback, FigureJustBeyondTheFivePercentBoundIsLeftOut) {
+    for (Figure which : {Figure::pi_delay, Figure::pi_slew}) {
+        for (double model : {105.01, 94.99}) {
+            Judgement judgement =
+                judge_playback({figure(which, 20, 21), figure(which, 100, model)}, {}, pending_name, {});
+            ASSERT_EQ(judgement.leave_outs.size(), 1u) << figure_name(which) << " " << model;
+            const LeaveOut& leave_out = judgement.leave_outs[0];
+            EXPECT_EQ(leave_out.key, "long/ss");
+            EXPECT_EQ(leave_out.figures, 2);
+            ASSERT_EQ(leave_out.misses.size(), 1u);
+            EXPECT_EQ(leave_out.worst.figure, which);
+            EXPECT_NEAR(leave_out.worst.model.value(), model * 1e-12, 1e-18);
+            EXPECT_EQ(leave_out.measured, "5.0%");
+            EXPECT_TRUE(starts_with(leave_out.reason, leave_out_prefix)) << leave_out.reason;
+            EXPECT_NE(leave_out.reason.find(figure_name(which)), std::string::npos) << leave_out.reason;
+            EXPECT_NE(leave_out.reason.find(model > 100 ? "5.0% high" : "5.0% low"), std::string::npos)
+                << leave_out.reason;
+            // Check that the leave-out without its row fails and names the row to add
+            EXPECT_TRUE(has_problem(judgement, "add: project:pi_figures:long/ss  left out of the net report:"))
+                << problems_of(judgement);
+        }
+    }
+}
+
+TEST(VerifyPlayback, FigureJustBeyondTheTwoPicosecondBoundIsLeftOut) {
+    for (Figure which : {Figure::pi_delay, Figure::pi_slew}) {
+        for (double model : {22.01, 17.99}) {
+            Judgement judgement = judge_playback({figure(which, 20, model)}, {}, pending_name, {});
+            ASSERT_EQ(judgement.leave_outs.size(), 1u) << figure_name(which) << " " << model;
+            EXPECT_EQ(judgement.leave_outs[0].measured, "10.1%");
+            EXPECT_NE(judgement.leave_outs[0].reason.find("(2.01 ps)"), std::string::npos)
+                << judgement.leave_outs[0].reason;
+            EXPECT_EQ(judgement.problems.size(), 1u) << problems_of(judgement);
+        }
+    }
+}
+
+TEST(VerifyPlayback, WorstMissIsTheOneUsingMostOfItsBound) {
+    // The larger error in picoseconds uses less of its bound than the 2 ps miss
+    FigureResult wide = figure(Figure::pi_slew, 200, 213);   // 13 ps against a 10 ps bound
+    FigureResult narrow = figure(Figure::pi_delay, 20, 23);  // 3 ps against a 2 ps bound
+    for (const auto& results : {std::vector<FigureResult>{wide, narrow}, std::vector<FigureResult>{narrow, wide}}) {
+        Judgement judgement = judge_playback(results, {}, pending_name, {});
+        ASSERT_EQ(judgement.leave_outs.size(), 1u);
+        EXPECT_EQ(judgement.leave_outs[0].misses.size(), 2u);
+        EXPECT_EQ(judgement.leave_outs[0].worst.figure, Figure::pi_delay);
+        EXPECT_EQ(judgement.leave_outs[0].measured, "15.0%");
+    }
+    FigureResult six = figure(Figure::pi_slew, 100, 94);
+    FigureResult nine = figure(Figure::pi_slew, 100, 109);
+    for (const auto& results : {std::vector<FigureResult>{six, nine}, std::vector<FigureResult>{nine, six}}) {
+        Judgement judgement = judge_playback(results, {}, pending_name, {});
+        ASSERT_EQ(judgement.leave_outs.size(), 1u);
+        EXPECT_EQ(judgement.leave_outs[0].misses.size(), 2u);
+        EXPECT_EQ(judgement.leave_outs[0].measured, "9.0%");
+        EXPECT_NE(judgement.leave_outs[0].reason.find("2 of 2 figures"), std::string::npos);
+    }
+}
+
+TEST(VerifyPlayback, MissesAreGroupedByNetAndCorner) {
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 90, "long", "ff"),
+                                         figure(Figure::pi_slew, 100, 101, "long", "ss"),
+                                         figure(Figure::pi_delay, 100, 80, "branched", "ff")};
+    Judgement judgement = judge_playback(results, {}, pending_name, {});
+    ASSERT_EQ(judgement.leave_outs.size(), 2u);
+    EXPECT_EQ(judgement.leave_outs[0].key, "branched/ff");
+    EXPECT_EQ(judgement.leave_outs[1].key, "long/ff");
+    EXPECT_EQ(judgement.problems.size(), 2u);
+}
+
+TEST(VerifyPlayback, MissingResultIsAnError) {
+    FigureResult no_ladder = figure(Figure::pi_delay, 100, 100);
+    no_ladder.ladder.reset();
+    std::string message = error_of([&] { judge_playback({no_ladder}, {}, pending_name, {}); });
+    EXPECT_NE(message.find("no playback result for long/ss sg13g2_buf_8"), std::string::npos) << message;
+    EXPECT_NE(message.find("pi_delay (ladder)"), std::string::npos) << message;
+
+    FigureResult no_model = figure(Figure::pi_slew, 100, 100);
+    no_model.model.reset();
+    message = error_of([&] { judge_playback({figure(Figure::pi_delay, 100, 100), no_model}, {}, pending_name, {}); });
+    EXPECT_NE(message.find("pi_slew (model)"), std::string::npos) << message;
+}
+
+TEST(VerifyPlayback, MissWithItsRowPasses) {
+    std::string path = cases + "pending_rows";
+    std::vector<PendingRow> rows = read_pending(read_file(path), path);
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 94, "long", "ff"),
+                                         figure(Figure::pi_delay, 100, 109, "long", "ss")};
+    Judgement judgement = judge_playback(results, rows, path, complete({"long/ff", "long/ss"}));
+    EXPECT_TRUE(judgement.problems.empty()) << problems_of(judgement);
+    ASSERT_EQ(judgement.leave_outs.size(), 2u);
+    EXPECT_EQ(judgement.leave_outs[0].key, "long/ff");
+    EXPECT_EQ(judgement.leave_outs[1].key, "long/ss");
+}
+
+TEST(VerifyPlayback, LeaveOutFileGivesTheRowReasons) {
+    std::string path = cases + "pending_rows";
+    std::vector<PendingRow> rows = read_pending(read_file(path), path);
+    std::vector<FigureResult> results = {figure(Figure::pi_delay, 100, 109, "long", "ss"),
+                                         figure(Figure::pi_slew, 100, 94, "long", "ff"),
+                                         figure(Figure::pi_slew, 100, 100, "short", "ff")};
+    Judgement judgement = judge_playback(results, rows, path, complete({"long/ff", "long/ss", "short/ff"}));
+    ASSERT_TRUE(judgement.problems.empty()) << problems_of(judgement);
+    std::string text = leave_out_text(judgement, rows, "gupi playback");
+    EXPECT_EQ(text,
+              "# Generated by gupi playback. Do not edit. Lines: NET/CORNER reason.\n"
+              "long/ff left out of the net report: pi_slew of sg13g2_buf_8 6.0% low (6 ps)\n"
+              "long/ss left out of the net report: pi_delay of sg13g2_buf_8 9.0% high (9 ps)\n");
+    // Check that gupi report reads it
+    std::vector<reduce::LeaveOutRow> read = reduce::read_leave_out(text, "leave_out.txt");
+    ASSERT_EQ(read.size(), 2u);
+    EXPECT_EQ(read[0].net, "long");
+    EXPECT_EQ(read[0].corner, "ff");
+    EXPECT_EQ(read[1].reason, "left out of the net report: pi_delay of sg13g2_buf_8 9.0% high (9 ps)");
+}
+
+TEST(VerifyPlayback, MissWithoutRowFails) {
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 94, "long", "ff"),
+                                         figure(Figure::pi_delay, 100, 109, "long", "tt")};
+    std::vector<PendingRow> rows = {row(3, "project:pi_figures:long/ff", "left out of the net report: 6.0% low")};
+    Judgement judgement = judge_playback(results, rows, pending_name, {});
+    ASSERT_EQ(judgement.problems.size(), 1u) << problems_of(judgement);
+    EXPECT_TRUE(has_problem(judgement, "pending: no row for long/tt")) << problems_of(judgement);
+}
+
+TEST(VerifyPlayback, RowWithoutMissFails) {
+    std::string path = cases + "pending_rows";
+    std::vector<PendingRow> rows = read_pending(read_file(path), path);
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 94, "long", "ff"),
+                                         figure(Figure::pi_delay, 100, 104, "long", "ss")};
+    Judgement judgement = judge_playback(results, rows, path, complete({"long/ff", "long/ss"}));
+    ASSERT_EQ(judgement.problems.size(), 1u) << problems_of(judgement);
+    EXPECT_TRUE(has_problem(judgement, path + ":5: project:pi_figures:long/ss stands but no figure of long/ss misses"))
+        << problems_of(judgement);
+}
+
+TEST(VerifyPlayback, RowIsJudgedStaleOnlyWhereTheRunCovered) {
+    std::vector<PendingRow> rows = {row(2, "project:pi_figures:long/ss", "left out of the net report: 9.0% high"),
+                                    row(3, "project:pi_figures:coupled/tt", "left out of the net report: 7.0% low")};
+    std::vector<FigureResult> results = {figure(Figure::pi_delay, 100, 100, "long", "ss")};
+
+    // A run of part of the figures of long/ss cannot call its row stale
+    EXPECT_TRUE(judge_playback(results, rows, pending_name, {}).problems.empty());
+
+    // A complete run of long/ss can, but says nothing of coupled/tt
+    Judgement judgement = judge_playback(results, rows, pending_name, complete({"long/ss"}));
+    ASSERT_EQ(judgement.problems.size(), 1u) << problems_of(judgement);
+    EXPECT_TRUE(has_problem(judgement, "pending:2: project:pi_figures:long/ss stands")) << problems_of(judgement);
+
+    // A run of the whole playback judges every row
+    Coverage whole = complete({"long/ss"});
+    whole.whole = true;
+    judgement = judge_playback(results, rows, pending_name, whole);
+    EXPECT_EQ(judgement.problems.size(), 2u) << problems_of(judgement);
+    EXPECT_TRUE(has_problem(judgement, "pending:3: project:pi_figures:coupled/tt stands")) << problems_of(judgement);
+}
+
+TEST(VerifyPlayback, RowMustStartWithThePrefixAndGiveTheMeasuredError) {
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 94)};
+    auto judge_reason = [&](const std::string& reason) {
+        return judge_playback(results, {row(7, "project:pi_figures:long/ss", reason)}, pending_name, {});
+    };
+    EXPECT_TRUE(judge_reason("left out of the net report: pi_slew 6.0% low").problems.empty());
+    EXPECT_TRUE(judge_reason("left out of the net report: 6.0%").problems.empty());
+
+    Judgement judgement = judge_reason("pi slew 6.0% low");
+    EXPECT_TRUE(has_problem(judgement, "pending:7: the reason of project:pi_figures:long/ss does not start with"))
+        << problems_of(judgement);
+    for (const char* reason : {"left out of the net report: slew low", "left out of the net report: 16.0% low",
+                               "left out of the net report: 6% low", "left out of the net report: 5.9% low"}) {
+        judgement = judge_reason(reason);
+        EXPECT_TRUE(has_problem(judgement, "does not give the measured error 6.0%")) << reason;
+    }
+}
+
+TEST(VerifyPlayback, GarbledAndDuplicateRowsFail) {
+    std::vector<FigureResult> results = {figure(Figure::pi_slew, 100, 94)};
+    std::vector<PendingRow> rows = {row(2, "project:pi_figures:long", "left out of the net report: 6.0%"),
+                                    row(3, "project:pi_figures:long/ss", "left out of the net report: 6.0%"),
+                                    row(4, "project:pi_figures:long/ss", "left out of the net report: 6.0%")};
+    Judgement judgement = judge_playback(results, rows, pending_name, {});
+    EXPECT_EQ(judgement.problems.size(), 2u) << problems_of(judgement);
+    EXPECT_TRUE(has_problem(judgement, "pending:2: key 'project:pi_figures:long' is not project:pi_figures:NET/CORNER"));
+    EXPECT_TRUE(has_problem(judgement, "pending:4: row project:pi_figures:long/ss is there twice"));
+}
+
+TEST(VerifyPlayback, RowsOfOtherChecksAreNotLeaveOuts) {
+    std::vector<PendingRow> rows = {row(2, "project:model_playback", "not built yet: playback"),
+                                    row(3, "gupi:pi_figures:long/ss", "left out of the net report: 6.0%")};
+    Judgement judgement = judge_playback({figure(Figure::pi_slew, 100, 94)}, rows, pending_name, {});
+    EXPECT_TRUE(has_problem(judgement, "no row for long/ss")) << problems_of(judgement);
+    EXPECT_EQ(judgement.problems.size(), 1u) << problems_of(judgement);
+}
+
+TEST(VerifyPlayback, TableShowsTheWorstFigure) {
+    FigureResult small = figure(Figure::pi_slew, 100, 103);  // 3 ps against a 5 ps bound
+    FigureResult large = figure(Figure::pi_slew, 20, 18.5);  // 1.5 ps against a 2 ps bound
+    FigureResult missing = figure(Figure::pi_delay, 100, 100);
+    missing.model.reset();
+    for (const auto& results : {std::vector<FigureResult>{small, large, missing},
+                                std::vector<FigureResult>{large, small, missing}}) {
+        std::string table = playback_table(results, {Figure::pi_delay, Figure::pi_slew}, "gupi playback");
+        EXPECT_TRUE(starts_with(table, ".. Generated by gupi playback. Do not edit.\n")) << table;
+        EXPECT_NE(table.find("   * - long\n     - sg13g2_buf_8\n     - ss\n     - \n     - -7.5% (-1.5 ps)\n"),
+                  std::string::npos)
+            << table;
+    }
+    std::string table = playback_table({figure(Figure::ceff_delay, 100, 106)}, {Figure::ceff_delay}, "gupi playback");
+    EXPECT_NE(table.find("     - 6% (6 ps), miss\n"), std::string::npos) << table;
+}
+
+TEST(VerifyPlayback, FigureNames) {
+    for (Figure which : held_figures()) EXPECT_EQ(figure_from_name(figure_name(which)), which);
+    EXPECT_NE(error_of([] { figure_from_name("ceff_slew"); }).find("unknown figure 'ceff_slew'"), std::string::npos);
+    EXPECT_EQ(pending_key("long/ff"), "project:pi_figures:long/ff");
+}
+
+TEST(VerifyPlayback, IntervalMidpointsAreGeometric) {
+    std::vector<double> slews = {1, 4, 9, 16, 25};
+    std::vector<double> midpoints = interval_midpoints(slews, {1, 2, 4}, "grid");
+    ASSERT_EQ(midpoints.size(), 3u);
+    EXPECT_DOUBLE_EQ(midpoints[0], 2);
+    EXPECT_DOUBLE_EQ(midpoints[1], 6);
+    EXPECT_DOUBLE_EQ(midpoints[2], 20);
+    EXPECT_NE(error_of([&] { interval_midpoints(slews, {5}, "a.grid"); }).find("a.grid: no slew interval 5 among 5"),
+              std::string::npos);
+    EXPECT_NE(error_of([&] { interval_midpoints(slews, {0}, "a.grid"); }).find("no slew interval 0"), std::string::npos);
+    EXPECT_NE(error_of([] { interval_midpoints({1, 4, 3}, {2}, "b.grid"); }).find("b.grid: slews 4 and 3"),
+              std::string::npos);
+}
+
+TEST(VerifyPlayback, IntervalMidpointsOfTheCommittedGrid) {
+    // The second, fifth and eighth intervals of buf_8 at ss lie strictly between grid points
+    std::string path = root + "/grids/ss/sg13g2_buf_8.grid";
+    std::vector<double> slews;
+    for (const auto& line : split(read_file(path), '\n')) {
+        std::vector<std::string> words = split_whitespace(line);
+        if (!words.empty() && words[0] == "input_transition_ns")
+            for (size_t i = 1; i < words.size(); ++i) slews.push_back(parse_number(words[i], path) * 1e-9);
+    }
+    ASSERT_EQ(slews.size(), 10u);
+    std::vector<double> midpoints = interval_midpoints(slews, {2, 5, 8}, path);
+    for (size_t k = 0; k < midpoints.size(); ++k) {
+        int interval = std::vector<int>{2, 5, 8}[k];
+        EXPECT_GT(midpoints[k], slews[interval - 1]);
+        EXPECT_LT(midpoints[k], slews[interval]);
+    }
+}
+
+TEST(VerifyPlayback, ReadsTheRecordedSideState) {
+    std::string path = root + "/lib/tt/sg13g2_nand3b_1.report";
+    ArcRecord record = read_arc_record(read_file(path), path, "B");
+    EXPECT_EQ(record.output, "Y");
+    EXPECT_EQ(record.sense, charz::Sense::negative_unate);
+    ASSERT_EQ(record.state.size(), 2u);
+    EXPECT_FALSE(record.state.at("A_N"));
+    EXPECT_TRUE(record.state.at("C"));
+
+    path = root + "/lib/ss/sg13g2_buf_8.report";
+    record = read_arc_record(read_file(path), path, "A");
+    EXPECT_EQ(record.sense, charz::Sense::positive_unate);
+    EXPECT_TRUE(record.state.empty());
+}
+
+TEST(VerifyPlayback, GarbledReportFailsWithFileAndLine) {
+    auto message_of = [](const std::string& name, const std::string& pin) {
+        std::string path = cases + name;
+        return error_of([&] { read_arc_record(read_file(path), path, pin); });
+    };
+    EXPECT_NE(message_of("garbled_arc.report", "B").find(cases + "garbled_arc.report:4: garbled arc line"),
+              std::string::npos);
+    EXPECT_NE(message_of("bad_state.report", "B").find(cases + "bad_state.report:3: side state 'C=high'"),
+              std::string::npos);
+    EXPECT_NE(message_of("non_unate.report", "S").find(cases + "non_unate.report:3: sense 'non_unate'"),
+              std::string::npos);
+    EXPECT_NE(message_of("bad_state.report", "A").find(cases + "bad_state.report: no arc from pin A"),
+              std::string::npos);
+}
+
+TEST(VerifyPlayback, InstanceNodesFollowThePortOrder) {
+    std::map<std::string, std::string> nodes = {{"A", "in"}, {"X", "pin_pi"}, {"VDD", "vdd"}, {"VSS", "vss"}};
+    EXPECT_EQ(instance_nodes({"X", "A", "VDD", "VSS"}, nodes, "driver"), "pin_pi in vdd vss");
+    EXPECT_NE(error_of([&] { instance_nodes({"Y", "A"}, nodes, "u_sink_2:B on short"); })
+                  .find("u_sink_2:B on short: port Y has no node"),
+              std::string::npos);
+}
+
+TEST(VerifyPlayback, RendersTheDeck) {
+    PlaybackDeck deck;
+    deck.where = {"long", "sg13g2_buf_8", "ss", 96.6e-12, false, false};
+    deck.model_section = "mos_ss";
+    deck.temperature = 125;
+    deck.vdd = 1.08;
+    deck.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1};
+    deck.forms_path = "/abs/long.sp";
+    deck.driver_ladder = "pin_ladder in vdd vss";
+    deck.driver_pi = "pin_pi in vdd vss";
+    deck.driver_ceff = "pin_ceff in vdd vss";
+    deck.ladder_nodes = "pin_ladder sink_1 0";
+    deck.receivers = "XRECEIVER_1 receiver_1 sink_1 vdd vss sg13g2_buf_8\n";
+    deck.c_near = 30.8e-15;
+    deck.resistance = 685;
+    deck.c_far = 165e-15;
+    deck.ceff = 62e-15;
+    deck.stop = 1.6e-9;
+    std::string text = render_playback_deck(root, deck);
+    for (const char* line : {".include /abs/long.sp", "XLADDER pin_ladder sink_1 0 long_ladder",
+                             "CNEAR pin_pi 0 3.08e-14", "RPI pin_pi far_pi 685", "CFAR far_pi 0 1.65e-13",
+                             "CEFF pin_ceff 0 6.2e-14", "VIN in 0 PULSE(1.08 0 1e-11",
+                             "TARG v(pin_pi) VAL=0.54 FALL=1",
+                             "meas tran pi_slew TRIG v(pin_pi) VAL=0.864 FALL=1 TARG v(pin_pi) VAL=0.216 FALL=1"})
+        EXPECT_NE(text.find(line), std::string::npos) << line << "\n" << text;
+    for (const auto& name : deck_results()) EXPECT_NE(text.find("echo \"" + name + " = $&" + name + "\""), std::string::npos) << name;
+}
+
+}  // namespace
+}  // namespace gupi::verify

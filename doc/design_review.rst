@@ -64,7 +64,7 @@ First review
      - Each planted fault would build the project from scratch twice.
      - medium
      - A fault builds only the ``gupi`` target with ccache in a fresh folder, and never re-characterises.
-     - Not built yet. The three faults stand on the pending list.
+     - The faults R = W/L and the dropped fringe factor run tests/faults/build_gupi.sh and the wire hand check. Their whole ``signoff`` faults check took 10 s in CI on a clean clone with eight cores. The pi swap fault is added with the playback.
    * - 11
      - Six issues held several times their size.
      - high
@@ -93,3 +93,48 @@ Second review
      - high
      - The current-source driver is planned from the start. The characteriser will measure held-output current tables with a fitted output network under build/, the driver will drive the net's whole RC tree with them, and the buf_8 net at ss and ff is proved before more cells are characterised. The committed Liberty stays NLDM only.
      - The case holds. CI runs tests/cases/second_review/buf8_metal1_2mm/run.sh, which simulates the transistor driver on a 50-segment ladder of 2 mm of Metal1 (1375 ohm, 137.6 fF from the kit's ITF and tech LEF) in ngspice at ss and ff with a 73 ps input, and times the same net in OpenSTA with gupi's libraries. In the run at the commit that adds it, dmp_ceff_elmore misses the far-end slew by 9% to 24% and arnoldi by 9% to 24%, while both hold the far-end delay within 4.1%. dmp_ceff_two_pole reports no wire delay on this net, which is not understood yet. The current-source driver is not built yet and stands on the pending list, and its CI time is still to be measured.
+
+Review of the reducer
+---------------------
+
+These are findings 12 to 17 of the design review, on the reducer after the second review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover in this repository
+   * - 12
+     - The current-source driver interpolated between the capacitor-load current vectors of CCS tables puts the slew 6% to 11.5% high at the midpoint loads, and the sink slew on 2 mm of Metal1 at ss 8% to 11.5% high.
+     - high
+     - Held-output current tables I(t, V) at every grid slew with a fitted output network, accepted only off its fit at midpoint capacitors and on the 2 mm net at ss and ff.
+     - Partly covered. The held-output tables and the fitted network are built, and on the long net the current-source driver holds 22 of 24 figures against ngspice at ss and ff (doc/driver.rst). Its gate at midpoint capacitors and on every test net is not built yet and stands on the pending list.
+   * - 13
+     - On 2 mm of Metal1 at ff the pi model played back with the transistor driver puts the pin slew 9% to 12% low, so a playback gate on every net fails on a clean build.
+     - high
+     - The pi and Thevenin figures are reported only where the playback holds them, and each miss is left out and listed by net and corner with its measured error. The pi swap is caught by the playback of the pin delay on the 2 mm net at ss.
+     - ``gupi playback`` in CI plays back every test net for both cells at three corners, and nine of twelve net and corner pairs stand on signoff/pending with their measured errors (doc/reducer.rst). On the long net at ff the pi model puts the pin slew 5.5% to 14.6% low. The pi swap fault is caught on the pin delay of the long net at ss.
+   * - 14
+     - CCS vectors in the committed libraries would grow them about 25 times.
+     - medium
+     - The committed Liberty stays NLDM only, and the driver tables are written under build/.
+     - The committed libraries hold NLDM tables only, 144 kB for lib/ in all. The driver tables go to build/driver/, about 400 kB an arc and edge.
+   * - 15
+     - PRIMA on large nets gives a dense model much slower a step than the sparse tree.
+     - low
+     - PRIMA is dropped. The tree is factored once with leaf-first ordering and the driver node is a scalar Newton solve.
+     - The solve factors the tree once, leaves first, with a scalar Newton solve at the pin. A unit test timed a 151-node ladder over 2000 steps at 4 ms to 7 ms.
+   * - 16
+     - A CCS vector cut at 0.5% to 99.5% of the swing holds 99.0% of C VDD, so a 1% charge check fails on every buf_8 vector.
+     - low
+     - The CCS vectors and their charge check are gone with finding 12.
+     - None needed.
+   * - 17
+     - Held-output current with one C_out per arc and edge misses 56 of 240 buf_8 figures, because the moving output pushes charge into buf_8's internal node.
+     - high
+     - The output network of each arc, edge and grid slew is C_out in parallel with a series R_m and C_m, fitted on the grid's capacitors.
+     - The fit is built, with a unit test that recovers a known C_out, R_m and C_m within 1%. Its gate on the grid's midpoints is not built yet.

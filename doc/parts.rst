@@ -19,7 +19,7 @@ gupi has six parts. The characteriser is built for two cells, and the others are
      - routed DEF, tech LEF, the technology file made from the kit's ITF
      - SPEF and the C, L, pi, T and ladder forms of each net
    * - reducer
-     - not built
+     - pi model, Thevenin driver, Ceff, playback and the current-source driver's parts built, its gate not yet
      - SPEF, Liberty, netlist
      - pi model, Ceff, sink delays and slews
    * - delay calculator

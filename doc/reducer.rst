@@ -1,0 +1,369 @@
+Reducer
+=======
+
+The reducer turns each net of a SPEF into a pi model and drives it with a Thevenin model of the driver cell, as the gupi architecture describes in Part 2. The current-source driver, which the SDF will use, is described in doc/driver.rst.
+
+How a net is reduced
+--------------------
+
+1. The conductance and capacitance matrices of the net are solved by Eigen's sparse LU. Coupling capacitance to a quiet neighbour counts as capacitance to ground, and each receiver's Liberty pin capacitance is added at its node.
+2. The first three moments y1, y2 and y3 of the driving-point admittance give the pi model, C_far = y2^2 / y3, R = -y3^2 / y2^3 and C_near = y1 - C_far. A net with no resistance is lumped, and the report says so.
+3. A saturated ramp behind R_d is fitted so that it drives a capacitor of Ceff to the Liberty delay and slew at Ceff. R_d comes from the slope of the delay against load. Where that R_d would be slower than the table's slew even with a step, R_d is lowered to match the slew with a step, and the report names this.
+4. Ceff is iterated until the charge that the pi model draws up to the delay threshold equals the charge that Ceff draws, until it changes by less than 0.1%, at most 30 times. The step is halved each time it turns back, because the map can overshoot its fixed point.
+5. Each sink's delay is the pin's delay plus its Elmore delay, and its slew is the pin slew and the sink's own step-response slew added in quadrature.
+
+You run one stage with ``gupi stage --lib FILE --cell CELL --from PIN --edge rise|fall --slew NS --spef FILE --net NET``. It prints the pi model, Ceff, R_d, the pin figures, every sink's Elmore delay, delay and slew, and the count of table lookups beyond the grid, as ``name = value`` lines. ``gupi report --lib FILE --spef FILE --slew NS --corner NAME --leave-out FILE`` writes the net report of every net of a SPEF.
+
+Playback in ngspice
+-------------------
+
+No tool reads the pi model or Ceff, so ``gupi playback`` plays them back. The kit's transistor netlist of the driver drives (a) the net's 50-segment ladder with each sink loaded by its receiver's transistor netlist, (b) the pi model and (c) a capacitor of Ceff, from one input ramp. It runs every test net with sg13g2_buf_8 (A to X) and sg13g2_nand3b_1 (B to Y, side inputs A_N low and C high) at tt, ss and ff, at three input slews between grid points, rise and fall. The pin delay of (b) and (c) and the pin slew of (b) are held to 5% or 2 ps of (a), the larger. This is an accuracy gate, and CI runs it in full.
+
+A net and corner with any miss is left out. Its pi-based figures (Ceff, R_d and the Thevenin pin and sink figures) are left out of the net report, which gives the reason, and it stands on signoff/pending as ``project:pi_figures:NET/CORNER`` with its measured worst error. ``gupi playback`` fails when a miss has no row or a row has no miss.
+
+The table gives the worst error of each figure, from ``gupi playback --jobs 6`` at the commit that adds this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Corner
+     - Worst pi_delay
+     - Worst pi_slew
+     - Worst ceff_delay
+   * - short
+     - sg13g2_buf_8
+     - tt
+     - 1.57% (0.686 ps)
+     - 3.37% (0.436 ps)
+     - 1.55% (0.677 ps)
+   * - short
+     - sg13g2_nand3b_1
+     - tt
+     - 8.63% (6.51 ps), miss
+     - -6.29% (-12.1 ps), miss
+     - 8.63% (6.5 ps), miss
+   * - short
+     - sg13g2_buf_8
+     - ss
+     - 1.47% (0.988 ps)
+     - 3.44% (0.691 ps)
+     - 1.46% (0.979 ps)
+   * - short
+     - sg13g2_nand3b_1
+     - ss
+     - 8.47% (10.2 ps), miss
+     - 7.19% (4.04 ps), miss
+     - 8.47% (10.2 ps), miss
+   * - short
+     - sg13g2_buf_8
+     - ff
+     - 1.49% (0.52 ps)
+     - 3.13% (0.285 ps)
+     - 1.46% (0.509 ps)
+   * - short
+     - sg13g2_nand3b_1
+     - ff
+     - 8.79% (4.7 ps), miss
+     - -7.45% (-10.4 ps), miss
+     - 8.78% (4.69 ps), miss
+   * - long
+     - sg13g2_buf_8
+     - tt
+     - 0.818% (0.576 ps)
+     - -7.28% (-3.76 ps), miss
+     - -2.67% (-1.71 ps)
+   * - long
+     - sg13g2_nand3b_1
+     - tt
+     - 2.43% (27 ps)
+     - -2.48% (-22.1 ps)
+     - 1.33% (14.7 ps)
+   * - long
+     - sg13g2_buf_8
+     - ss
+     - -1.1% (-1.22 ps)
+     - 1.15% (1.87 ps)
+     - -5.38% (-5.98 ps), miss
+   * - long
+     - sg13g2_nand3b_1
+     - ss
+     - 2.27% (42.7 ps)
+     - -2.21% (-29.5 ps)
+     - 1.6% (30 ps)
+   * - long
+     - sg13g2_buf_8
+     - ff
+     - 3.29% (1.35 ps)
+     - -14.6% (-5.7 ps), miss
+     - -1.83% (-2.27 ps)
+   * - long
+     - sg13g2_nand3b_1
+     - ff
+     - 2.54% (18.9 ps)
+     - -2.33% (-14.1 ps)
+     - -2.72% (-7.6 ps)
+   * - coupled
+     - sg13g2_buf_8
+     - tt
+     - 0.714% (0.554 ps)
+     - 1.82% (0.941 ps)
+     - -0.975% (-0.801 ps)
+   * - coupled
+     - sg13g2_nand3b_1
+     - tt
+     - 2.03% (13.7 ps)
+     - -2.3% (-12.4 ps)
+     - 1.89% (12.7 ps)
+   * - coupled
+     - sg13g2_buf_8
+     - ss
+     - 0.804% (0.99 ps)
+     - 1.79% (1.48 ps)
+     - -0.229% (-0.296 ps)
+   * - coupled
+     - sg13g2_nand3b_1
+     - ss
+     - 1.97% (21.8 ps)
+     - -2.11% (-17 ps)
+     - 1.88% (20.8 ps)
+   * - coupled
+     - sg13g2_buf_8
+     - ff
+     - 0.438% (0.224 ps)
+     - 1.88% (0.792 ps)
+     - -1.93% (-1.04 ps)
+   * - coupled
+     - sg13g2_nand3b_1
+     - ff
+     - 2.04% (9.46 ps)
+     - -2.41% (-9.12 ps)
+     - 1.85% (8.61 ps)
+   * - branched
+     - sg13g2_buf_8
+     - tt
+     - 4.07% (2.32 ps)
+     - 8.57% (2.4 ps), miss
+     - 3.69% (2.1 ps)
+   * - branched
+     - sg13g2_nand3b_1
+     - tt
+     - 13.5% (34.7 ps), miss
+     - -10.9% (-51.3 ps), miss
+     - 13.4% (34.5 ps), miss
+   * - branched
+     - sg13g2_buf_8
+     - ss
+     - 3.95% (3.46 ps)
+     - 8.92% (3.73 ps), miss
+     - 3.7% (3.24 ps)
+   * - branched
+     - sg13g2_nand3b_1
+     - ss
+     - 13.5% (55.9 ps), miss
+     - -10.3% (-75.3 ps), miss
+     - 13.5% (55.7 ps), miss
+   * - branched
+     - sg13g2_buf_8
+     - ff
+     - 3.95% (1.56 ps)
+     - 7.7% (1.5 ps)
+     - 3.4% (1.34 ps)
+   * - branched
+     - sg13g2_nand3b_1
+     - ff
+     - 12.9% (23.8 ps), miss
+     - -11.2% (-30.8 ps), miss
+     - 12.9% (23.7 ps), miss
+
+Nine of the twelve net and corner pairs miss. The coupled net passes at every corner.
+
+- On short and branched nets sg13g2_nand3b_1 misses by up to 13.5%. The ladder's receivers are transistor netlists, while the pi model carries their Liberty pin capacitance. Decks edited to load the ladder with that capacitance instead matched the pi model within 0.01 ps on three of these cases, so the receivers' capacitance is the cause, not the reduction.
+- On the long net sg13g2_buf_8's pin slew through the pi model is 5.5% to 14.6% low at ff, and 7.3% low at tt on the falling edge. The design review measured 9% to 12% at ff. Ceff's pin delay is 5.4% low at ss at the fastest input.
+
+The pi swap fault exchanges C_near and C_far. Its command plays back the pin delay of the long net for sg13g2_buf_8 at ss, whose clean figures lie within 1.1% of the ladder. With the swap they lie 15% to 58% high, and ``signoff run`` catches it.
+
+Sink figures of the Thevenin driver
+-----------------------------------
+
+The playback does not measure the sinks yet, so this table comes from tests/cases/nets/stage_against_ngspice.sh at the commit that adds this page. It simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets ``gupi stage`` beside it. It is a measured table and no gate. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source column is the driver of doc/driver.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and edge
+     - Figure
+     - ngspice (ps)
+     - Thevenin (ps)
+     - Thevenin error
+     - Current source (ps)
+     - Current-source error
+   * - ss rise
+     - pin delay
+     - 137.91
+     - 135.14
+     - -2.01%
+     - 137.07
+     - -0.61%
+   * - ss rise
+     - pin slew
+     - 152.47
+     - 243.43
+     - +59.66%
+     - 155.96
+     - +2.29%
+   * - ss rise
+     - middle delay
+     - 241.47
+     - 239.40
+     - -0.86%
+     - 244.17
+     - +1.12%
+   * - ss rise
+     - middle slew
+     - 257.16
+     - 288.15
+     - +12.05%
+     - 256.21
+     - -0.37%
+   * - ss rise
+     - far delay
+     - 278.77
+     - 276.07
+     - -0.97%
+     - 282.76
+     - +1.43%
+   * - ss rise
+     - far slew
+     - 266.99
+     - 291.18
+     - +9.06%
+     - 260.75
+     - -2.34%
+   * - ss fall
+     - pin delay
+     - 143.73
+     - 140.05
+     - -2.56%
+     - 142.24
+     - -1.03%
+   * - ss fall
+     - pin slew
+     - 108.32
+     - 226.51
+     - +109.11%
+     - 111.38
+     - +2.82%
+   * - ss fall
+     - middle delay
+     - 235.92
+     - 244.31
+     - +3.55%
+     - 238.51
+     - +1.10%
+   * - ss fall
+     - middle slew
+     - 217.15
+     - 274.01
+     - +26.19%
+     - 218.83
+     - +0.78%
+   * - ss fall
+     - far delay
+     - 273.01
+     - 280.98
+     - +2.92%
+     - 277.15
+     - +1.52%
+   * - ss fall
+     - far slew
+     - 229.08
+     - 277.19
+     - +21.00%
+     - 224.73
+     - -1.90%
+   * - ff rise
+     - pin delay
+     - 65.83
+     - 65.77
+     - -0.09%
+     - 64.85
+     - -1.48%
+   * - ff rise
+     - pin slew
+     - 39.50
+     - 113.28
+     - +186.81%
+     - 39.82
+     - +0.82%
+   * - ff rise
+     - middle delay
+     - 150.50
+     - 171.68
+     - +14.07%
+     - 152.21
+     - +1.13%
+   * - ff rise
+     - middle slew
+     - 197.38
+     - 193.49
+     - -1.97%
+     - 192.26
+     - -2.60%
+   * - ff rise
+     - far delay
+     - 190.72
+     - 209.16
+     - +9.67%
+     - 193.15
+     - +1.27%
+   * - ff rise
+     - far slew
+     - 211.60
+     - 198.18
+     - -6.34%
+     - 200.06
+     - -5.45%
+   * - ff fall
+     - pin delay
+     - 68.75
+     - 68.53
+     - -0.32%
+     - 67.61
+     - -1.66%
+   * - ff fall
+     - pin slew
+     - 29.69
+     - 104.15
+     - +250.79%
+     - 30.03
+     - +1.14%
+   * - ff fall
+     - middle delay
+     - 146.90
+     - 174.44
+     - +18.74%
+     - 148.71
+     - +1.23%
+   * - ff fall
+     - middle slew
+     - 183.24
+     - 188.29
+     - +2.76%
+     - 178.46
+     - -2.61%
+   * - ff fall
+     - far delay
+     - 187.15
+     - 211.93
+     - +13.24%
+     - 189.91
+     - +1.48%
+   * - ff fall
+     - far slew
+     - 199.95
+     - 193.11
+     - -3.42%
+     - 187.24
+     - -6.36%

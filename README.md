@@ -1,6 +1,6 @@
 # gupi
 
-gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, extracts routed nets into RC trees and SPEF with the method of the thesis "Parasitic Extraction in Deep-Submicron CMOS Circuits", and later steps add the net reducer and the SDF writer. Today it characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners, has `signoff` judge the result, and extracts the project's test nets.
+gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, extracts routed nets into RC trees and SPEF with the method of the thesis "Parasitic Extraction in Deep-Submicron CMOS Circuits", and reduces each net to a pi model and Ceff. Later steps add the SDF writer. Today it characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners, has `signoff` judge the result, extracts and reduces the project's test nets, and measures the current-source driver.
 
 ## Commands
 
@@ -50,6 +50,10 @@ Each ngspice job runs in its own folder with its deck and a copy of the kit's .s
 ## Wires
 
 `gupi rc --tech tech/sg13g2.tech --layer Metal1 --width 0.16 --length 2000` prints the resistance and the ground capacitance of one wire as `name = value` lines whose names carry the unit. `--spacing S` adds the coupling to one neighbour of the same length, and `--cross LAYER --count N --cross-width W` adds N crossings by the level above or below. `gupi extract --def tests/cases/nets/long.def --tech tech/sg13g2.tech --out build/nets/long` extracts a routed DEF into a SPEF and the five SPICE forms of each net, and `gupi nets --spef FILE` prints each net's totals. doc/wire.rst describes the technology file, compares it with the tech LEF and with OpenRCX, and gives the per-unit-length table and the test nets.
+
+## Nets
+
+`gupi stage` reduces one net of a SPEF to a pi model and Ceff and prints the driver pin and sink figures, `gupi report` writes the net report of every net, and `gupi playback` plays the pi model and Ceff back against the ladder in ngspice (`make playback`). `gupi driver` measures the current-source driver's tables under build/driver/ (`make driver`), and `gupi stage` then prints the current-source figures beside the Thevenin ones. doc/reducer.rst and doc/driver.rst give the methods and their measured errors.
 
 ## Results
 

@@ -1,7 +1,8 @@
 * gupi playback: {{cell}} driving net {{net}} at {{corner}}, input {{input_edge}} {{slew}} s
 * One ramp drives three copies of the driver: (a) the ladder with its receivers' netlists,
 * (b) the pi model and (c) Ceff. Neighbour nets are quiet, held at ground by their drivers.
-* Slews are printed between the slew thresholds, before the derate.
+* Slews are printed between the slew thresholds, before the derate. Each sink of (a) is measured
+* too, its delay from the input threshold to its own threshold crossing, for the sink table.
 .lib cornerMOSlv.lib {{model_section}}
 .include sg13g2_stdcell.spice
 .include {{forms}}
@@ -35,6 +36,7 @@ meas tran pi_delay TRIG v(in) VAL={{input_threshold}} {{input_edge}}=1 TARG v(pi
 meas tran pi_slew TRIG v(pin_pi) VAL={{slew_from}} {{output_edge}}=1 TARG v(pin_pi) VAL={{slew_to}} {{output_edge}}=1
 meas tran ceff_delay TRIG v(in) VAL={{input_threshold}} {{input_edge}}=1 TARG v(pin_ceff) VAL={{output_threshold}} {{output_edge}}=1
 meas tran ceff_slew TRIG v(pin_ceff) VAL={{slew_from}} {{output_edge}}=1 TARG v(pin_ceff) VAL={{slew_to}} {{output_edge}}=1
+{{sink_measures}}
 let settle_ladder = v(pin_ladder)[length(v(pin_ladder)) - 1]
 let settle_pi = v(pin_pi)[length(v(pin_pi)) - 1]
 let settle_ceff = v(pin_ceff)[length(v(pin_ceff)) - 1]
@@ -47,5 +49,6 @@ echo "ceff_slew = $&ceff_slew"
 echo "settle_ladder = $&settle_ladder"
 echo "settle_pi = $&settle_pi"
 echo "settle_ceff = $&settle_ceff"
+{{sink_echoes}}
 .endc
 .end

@@ -98,6 +98,43 @@ std::string playback_table(const std::vector<FigureResult>& results, const std::
 std::string leave_out_text(const Judgement& judgement, const std::vector<PendingRow>& rows,
                            const std::string& generated_by);
 
+// One figure of a sink, measured on the ladder (a) and given by the Thevenin driver as gupi stage
+// gives it, in seconds. A value that the run did not return is empty.
+struct SinkFigure {
+    std::optional<double> ladder;
+    std::optional<double> thevenin;
+};
+
+// The sink figures of one case and sink. They are measured beside the held figures and never
+// judged, because the SDF takes its sinks from the current-source driver.
+struct SinkResult {
+    PlaybackCase where;
+    std::string sink;  // the sink pin, such as u_sink_2:B
+    SinkFigure delay;  // input threshold to the sink's threshold crossing
+    SinkFigure slew;   // in the library's slew (divided by the derate)
+};
+
+// Error of the Thevenin figure against the ladder, that error over playback_bound of the ladder,
+// and whether it lies within. Both values must be there.
+double sink_error(const SinkFigure& figure);
+double sink_share_of_bound(const SinkFigure& figure);
+bool sink_within_bound(const SinkFigure& figure);
+
+// Whether both figures of the sink have both values.
+bool has_sink_values(const SinkResult& result);
+
+// Count the sink figures that miss the bound. A figure without a value is a gupi::Error naming
+// its case and sink.
+int count_sink_misses(const std::vector<SinkResult>& results);
+
+// A reStructuredText table of the worst sink delay and slew for each net, driver cell and corner,
+// the worst being the figure that uses most of its bound, with the count of misses of each. Sinks
+// without both figures are left out.
+std::string sinks_table(const std::vector<SinkResult>& results, const std::string& generated_by);
+
+// One line a case and sink with both figures, their errors and "ok" or "miss" for each.
+std::string sinks_text(const std::vector<SinkResult>& results, const std::string& generated_by);
+
 // Geometric midpoints of grid intervals, numbered from 1 (interval k lies between slews k-1 and k,
 // counted from 0). An interval beyond the grid is a gupi::Error.
 std::vector<double> interval_midpoints(const std::vector<double>& slews, const std::vector<int>& intervals,
@@ -131,14 +168,17 @@ struct PlaybackDeck {
     std::string receivers;               // instance lines of the receivers on the ladder
     double c_near = 0, resistance = 0, c_far = 0;
     double ceff = 0;
+    int sinks = 0;                       // sink nodes sink_1 to sink_N on the ladder, each measured
     double stop = 0;                     // transient stop time, seconds
 };
 
 // The input ramp starts here, as in the characteriser's decks.
 constexpr double input_ramp_start = 10e-12;
 
-// Names that the deck prints: the six figures and where each pin ends.
-std::vector<std::string> deck_results();
+// Names that the deck prints: the six figures, where each pin ends, and the delay and slew of
+// each of the sinks, sink_K_delay and sink_K_slew with K counted from 1.
+std::vector<std::string> deck_results(int sinks);
+std::string sink_result_name(int sink, const std::string& figure);
 
 // Render decks/playback.sp under the project root.
 std::string render_playback_deck(const std::string& project_root, const PlaybackDeck& deck);
@@ -148,8 +188,9 @@ std::string render_playback_deck(const std::string& project_root, const Playback
 //               [--cases DIR] [--tech FILE] [--out DIR] and the simulation options:
 // play the pi model and Ceff back against the ladder in ngspice, print every figure, write
 // OUT/results.txt and OUT/table.rst, and hold the misses to the pending list. Only a run of the
-// whole playback writes OUT/leave_out.txt. Returns 1 on a missing result or a disagreement with
-// the pending list.
+// whole playback writes OUT/leave_out.txt. The same runs measure every sink of the ladder against
+// the Thevenin driver into OUT/sinks.txt and OUT/sinks.rst, whose misses are not judged. Returns 1
+// on a missing result, a sink's included, or a disagreement with the pending list.
 int run_playback(const Arguments& arguments);
 
 }  // namespace gupi::verify

@@ -185,6 +185,8 @@ struct CaseRun {
     int interval = 0;
     reduce::PiModel pi;
     reduce::TheveninStage stage;
+    std::vector<std::string> sink_names;        // the net's sinks, on nodes sink_1 to sink_N
+    std::vector<reduce::SinkFigures> sinks;     // the Thevenin sink figures, empty without a Ceff
     std::string ceff_error;  // why the reducer gave no Ceff, which leaves (c) without a model
 };
 
@@ -235,6 +237,11 @@ std::vector<CaseRun> make_cases(const std::string& root, const NetFiles& files, 
 
     // Reduce the net with its receivers, as gupi report does
     reduce::ReducedNet reduced = reduce::reduce_net(net, library);
+    std::vector<const wire::RcPin*> reduced_sinks = reduced.net.sinks();
+    for (size_t k = 0; k < sinks.size(); ++k)
+        if (k >= reduced_sinks.size() || reduced_sinks[k]->name != sinks[k]->name)
+            throw Error("net " + net.name + ": the reduced net does not keep sink " + sinks[k]->name + " in place " +
+                        std::to_string(k + 1));
 
     std::vector<CaseRun> cases;
     for (bool input_rise : {true, false}) {
@@ -247,8 +254,11 @@ std::vector<CaseRun> make_cases(const std::string& root, const NetFiles& files, 
             PlaybackDeck& deck = run.deck;
             deck.where = {net.name, cell, corner, slews[i], input_rise, output_rise};
             double ramp = charz::ramp_time(thresholds, input_rise, slews[i]);
+            for (const wire::RcPin* sink : sinks) run.sink_names.push_back(sink->name);
             try {
-                run.stage = reduce::solve_stage(reduced, arc, thresholds, slews[i]).stage;
+                reduce::StageResult solved = reduce::solve_stage(reduced, arc, thresholds, slews[i]);
+                run.stage = solved.stage;
+                run.sinks = solved.sinks;
             } catch (const Error& error) {
                 // Still play the ladder and the pi model back, with the total capacitance in (c)
                 run.ceff_error = error.what();
@@ -273,6 +283,7 @@ std::vector<CaseRun> make_cases(const std::string& root, const NetFiles& files, 
             deck.resistance = reduced.pi.resistance;
             deck.c_far = reduced.pi.c_far;
             deck.ceff = run.stage.ceff;
+            deck.sinks = static_cast<int>(sinks.size());
 
             // Size the window from the expected pin delay and slew
             deck.stop = input_ramp_start + ramp + run.stage.pin_delay + 5 * run.stage.pin_slew * thresholds.slew_derate + 0.3e-9;
@@ -292,7 +303,7 @@ std::map<std::string, double> run_cases(const std::string& root, const std::vect
     for (const auto& run : cases) {
         by_id[run.id] = &run;
         std::vector<std::string> names;
-        for (const auto& name : deck_results()) names.push_back(run.id + "/" + name);
+        for (const auto& name : deck_results(run.deck.sinks)) names.push_back(run.id + "/" + name);
         points.push_back({run.id, run.deck.stop, names});
     }
 
@@ -301,7 +312,7 @@ std::map<std::string, double> run_cases(const std::string& root, const std::vect
         for (const auto& point : batch) {
             PlaybackDeck deck = by_id.at(point.id)->deck;
             deck.stop = point.stop;
-            jobs.push_back({point.id, render_playback_deck(root, deck), deck_results()});
+            jobs.push_back({point.id, render_playback_deck(root, deck), deck_results(deck.sinks)});
         }
 
         // Keep the values of cases whose three pins settled
@@ -439,6 +450,8 @@ int run_playback(const Arguments& arguments) {
     std::map<std::string, double> values = run_cases(root, cases, runner);
     std::vector<FigureResult> results;
     std::vector<std::string> missing_reasons;
+    std::vector<SinkResult> sink_results;
+    std::vector<std::string> sink_missing_reasons;
     for (const auto& run : cases) {
         auto value = [&](const std::string& name) -> std::optional<double> {
             auto found = values.find(run.id + "/" + name);
@@ -469,6 +482,23 @@ int run_playback(const Arguments& arguments) {
             results.push_back(result);
             missing_reasons.push_back(reason);
         }
+
+        // Pair each sink of the ladder with the Thevenin driver's figures
+        for (size_t k = 0; k < run.sink_names.size(); ++k) {
+            SinkResult sink;
+            sink.where = run.deck.where;
+            sink.sink = run.sink_names[k];
+            int number = static_cast<int>(k) + 1;
+            sink.delay.ladder = value(sink_result_name(number, "delay"));
+            sink.slew.ladder = library_slew(sink_result_name(number, "slew"));
+            if (k < run.sinks.size()) {
+                sink.delay.thevenin = run.sinks[k].delay;
+                sink.slew.thevenin = run.sinks[k].slew;
+            }
+            sink_results.push_back(sink);
+            sink_missing_reasons.push_back(run.ceff_error.empty() ? "no value from ngspice"
+                                                                  : "no Ceff: " + run.ceff_error);
+        }
     }
 
     // Print every figure, and set aside the figures without a result
@@ -487,6 +517,20 @@ int run_playback(const Arguments& arguments) {
     }
     int missing = static_cast<int>(results.size() - judged.size());
 
+    // Count the sink figures and their misses, which are not judged
+    std::vector<SinkResult> measured_sinks;
+    int missing_sinks = 0;
+    for (size_t i = 0; i < sink_results.size(); ++i) {
+        const SinkResult& sink = sink_results[i];
+        if (has_sink_values(sink)) {
+            measured_sinks.push_back(sink);
+            continue;
+        }
+        std::cout << "NONE " << sink.where.text() << " sink " << sink.sink << ": " << sink_missing_reasons[i] << "\n";
+        for (const SinkFigure* figure : {&sink.delay, &sink.slew}) missing_sinks += !figure->ladder || !figure->thevenin;
+    }
+    int sink_misses = count_sink_misses(measured_sinks);
+
     // Judge against the bound and the pending list
     Coverage coverage;
     coverage.whole = whole && missing == 0;
@@ -499,27 +543,35 @@ int run_playback(const Arguments& arguments) {
     // Write the results
     write_file(out + "/results.txt", results_text(results, cases, generated_by));
     write_file(out + "/table.rst", playback_table(results, figures, generated_by));
+    write_file(out + "/sinks.txt", sinks_text(sink_results, generated_by));
+    write_file(out + "/sinks.rst", sinks_table(sink_results, generated_by));
     std::cout << results.size() << " figures, " << misses << " beyond the bound on " << judgement.leave_outs.size()
               << " net and corner pair(s), " << missing << " without a result\n";
     for (const auto& leave_out : judgement.leave_outs)
         std::cout << "leave out " << leave_out.key << ": " << leave_out.reason << "\n";
-    std::cerr << "wrote " << out << "/results.txt and " << out << "/table.rst\n";
+    std::cout << 2 * sink_results.size() << " sink figures, " << sink_misses
+              << " miss 5% or 2 ps (measured, not judged), " << missing_sinks << " without a result\n";
+    std::cerr << "wrote " << out << "/results.txt, " << out << "/table.rst, " << out << "/sinks.txt and " << out
+              << "/sinks.rst\n";
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::cerr << "playback took " << format_number(seconds, 3) << " s\n";
 
     // Fail on a missing result or a disagreement with the pending list
     for (const auto& problem : judgement.problems) std::cerr << "gupi: error: " << problem << "\n";
     if (missing > 0) std::cerr << "gupi: error: " << missing << " figure(s) have no playback result\n";
+    if (missing_sinks > 0) std::cerr << "gupi: error: " << missing_sinks << " sink figure(s) have no playback result\n";
     if (missing > 0 || !judgement.problems.empty()) return 1;
 
     // Write the leave-outs for gupi report, from a run of the whole playback only
     if (!whole) {
         std::cerr << "the run covers part of the playback, so " << leave_out_path << " is not written\n";
-        return 0;
+    } else {
+        write_file(leave_out_path, leave_out_text(judgement, rows, generated_by));
+        std::cerr << "wrote " << leave_out_path << " with " << judgement.leave_outs.size() << " leave-outs\n";
     }
-    write_file(leave_out_path, leave_out_text(judgement, rows, generated_by));
-    std::cerr << "wrote " << leave_out_path << " with " << judgement.leave_outs.size() << " leave-outs\n";
-    return 0;
+
+    // Fail on a sink figure without a result only now, as the held figures alone decide the leave-outs
+    return missing_sinks > 0 ? 1 : 0;
 }
 
 }  // namespace gupi::verify

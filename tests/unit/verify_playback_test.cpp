@@ -32,6 +32,16 @@ FigureResult figure(Figure which, double ladder_ps, double model_ps, const std::
     return result;
 }
 
+SinkResult sink(const std::string& pin, double ladder_delay_ps, double thevenin_delay_ps, double ladder_slew_ps,
+                double thevenin_slew_ps, const std::string& net = "long", const std::string& corner = "ss") {
+    SinkResult result;
+    result.where = {net, "sg13g2_buf_8", corner, 35.9e-12, true, true};
+    result.sink = pin;
+    result.delay = {ladder_delay_ps * 1e-12, thevenin_delay_ps * 1e-12};
+    result.slew = {ladder_slew_ps * 1e-12, thevenin_slew_ps * 1e-12};
+    return result;
+}
+
 PendingRow row(int line, const std::string& key, const std::string& reason) { return PendingRow{line, key, reason}; }
 
 Coverage complete(const std::vector<std::string>& keys) {
@@ -375,15 +385,112 @@ TEST(VerifyPlayback, RendersTheDeck) {
     deck.resistance = 685;
     deck.c_far = 165e-15;
     deck.ceff = 62e-15;
+    deck.sinks = 2;
     deck.stop = 1.6e-9;
     std::string text = render_playback_deck(root, deck);
     for (const char* line : {".include /abs/long.sp", "XLADDER pin_ladder sink_1 0 long_ladder",
                              "CNEAR pin_pi 0 3.08e-14", "RPI pin_pi far_pi 685", "CFAR far_pi 0 1.65e-13",
                              "CEFF pin_ceff 0 6.2e-14", "VIN in 0 PULSE(1.08 0 1e-11",
                              "TARG v(pin_pi) VAL=0.54 FALL=1",
-                             "meas tran pi_slew TRIG v(pin_pi) VAL=0.864 FALL=1 TARG v(pin_pi) VAL=0.216 FALL=1"})
+                             "meas tran pi_slew TRIG v(pin_pi) VAL=0.864 FALL=1 TARG v(pin_pi) VAL=0.216 FALL=1",
+                             "meas tran sink_1_delay TRIG v(in) VAL=0.54 FALL=1 TARG v(sink_1) VAL=0.54 FALL=1\n",
+                             "meas tran sink_2_slew TRIG v(sink_2) VAL=0.864 FALL=1 TARG v(sink_2) VAL=0.216 FALL=1\n"})
         EXPECT_NE(text.find(line), std::string::npos) << line << "\n" << text;
-    for (const auto& name : deck_results()) EXPECT_NE(text.find("echo \"" + name + " = $&" + name + "\""), std::string::npos) << name;
+    std::vector<std::string> names = deck_results(2);
+    ASSERT_EQ(names.size(), 13u);
+    EXPECT_EQ(names[9], "sink_1_delay");
+    EXPECT_EQ(names[12], "sink_2_slew");
+    for (const auto& name : names) EXPECT_NE(text.find("echo \"" + name + " = $&" + name + "\""), std::string::npos) << name;
+    EXPECT_EQ(text.find("sink_3"), std::string::npos) << text;
+
+    // A net without sinks measures no sink
+    deck.sinks = 0;
+    EXPECT_EQ(render_playback_deck(root, deck).find("sink_1_delay"), std::string::npos);
+    EXPECT_EQ(deck_results(0).size(), 9u);
+}
+
+// Check the miss mark with the bound at 5% (ladder 100 ps) and at 2 ps (ladder 20 ps)
+TEST(VerifyPlayback, SinkFigureJustInsideTheBoundIsNoMiss) {
+    for (double thevenin : {104.99, 95.01}) {
+        std::vector<SinkResult> results = {sink("u_sink_1:A", 100, thevenin, 20, 21.99),
+                                           sink("u_sink_2:A", 20, 18.01, 100, thevenin)};
+        EXPECT_EQ(count_sink_misses(results), 0) << thevenin;
+        EXPECT_TRUE(sink_within_bound(results[0].delay));
+        EXPECT_TRUE(sink_within_bound(results[1].slew));
+        std::string text = sinks_text(results, "gupi playback");
+        EXPECT_EQ(text.find("miss\n"), std::string::npos) << text;
+        std::string table = sinks_table(results, "gupi playback");
+        EXPECT_EQ(table.find(", miss"), std::string::npos) << table;
+        EXPECT_NE(table.find("     - 0 of 2\n     - 0 of 2\n"), std::string::npos) << table;
+    }
+}
+
+TEST(VerifyPlayback, SinkFigureJustPastTheBoundIsAMiss) {
+    for (double thevenin : {105.01, 94.99}) {
+        SinkResult result = sink("u_sink_1:A", 100, thevenin, 100, 100);
+        EXPECT_FALSE(sink_within_bound(result.delay)) << thevenin;
+        EXPECT_EQ(count_sink_misses({result}), 1) << thevenin;
+        std::string text = sinks_text({result}, "gupi playback");
+        EXPECT_NE(text.find(" u_sink_1:A 100 " + format_number(thevenin, 5) + " "), std::string::npos) << text;
+        EXPECT_NE(text.find(" miss 100 100 0 0 ok\n"), std::string::npos) << text;
+    }
+    for (double thevenin : {22.01, 17.99}) {
+        SinkResult result = sink("u_sink_2:B", 100, 100, 20, thevenin);
+        EXPECT_FALSE(sink_within_bound(result.slew)) << thevenin;
+        EXPECT_EQ(count_sink_misses({result}), 1) << thevenin;
+        EXPECT_NE(sinks_text({result}, "gupi playback").find(" ok 20 " + format_number(thevenin, 5) + " "),
+                  std::string::npos);
+        std::string table = sinks_table({result}, "gupi playback");
+        EXPECT_NE(table.find("(" + format_number(thevenin - 20, 3) + " ps) at u_sink_2:B, miss\n"), std::string::npos)
+            << table;
+        EXPECT_NE(table.find("     - 0 of 1\n     - 1 of 1\n"), std::string::npos) << table;
+    }
+}
+
+TEST(VerifyPlayback, SinkTableShowsTheWorstFigure) {
+    // The larger delay error in picoseconds uses less of its bound: 8 ps of 10 ps against 1.8 ps of 2 ps
+    SinkResult wide = sink("u_sink_1:A", 200, 208, 40, 41);
+    SinkResult narrow = sink("u_sink_2:A", 20, 21.8, 40, 37.5);
+    SinkResult missing = sink("u_sink_3:A", 20, 40, 20, 40);
+    missing.slew.ladder.reset();
+    SinkResult other = sink("u_sink_1:A", 100, 90, 100, 100, "short", "ff");
+    for (const auto& results : {std::vector<SinkResult>{wide, narrow, missing, other},
+                                std::vector<SinkResult>{other, missing, narrow, wide}}) {
+        std::string table = sinks_table(results, "gupi playback");
+        EXPECT_TRUE(starts_with(table, ".. Generated by gupi playback. Do not edit.\n")) << table;
+        EXPECT_NE(table.find("   * - long\n     - sg13g2_buf_8\n     - ss\n"
+                             "     - 9% (1.8 ps) at u_sink_2:A\n"
+                             "     - -6.25% (-2.5 ps) at u_sink_2:A, miss\n"
+                             "     - 0 of 2\n"
+                             "     - 1 of 2\n"),
+                  std::string::npos)
+            << table;
+        EXPECT_NE(table.find("   * - short\n     - sg13g2_buf_8\n     - ff\n"
+                             "     - -10% (-10 ps) at u_sink_1:A, miss\n"
+                             "     - 0% (0 ps) at u_sink_1:A\n"
+                             "     - 1 of 1\n"
+                             "     - 0 of 1\n"),
+                  std::string::npos)
+            << table;
+        EXPECT_EQ(table.find("u_sink_3:A"), std::string::npos) << table;
+    }
+}
+
+TEST(VerifyPlayback, MissingSinkResultIsAnError) {
+    SinkResult no_ladder = sink("u_sink_2:B", 100, 100, 50, 50);
+    no_ladder.slew.ladder.reset();
+    std::string message = error_of([&] { count_sink_misses({sink("u_sink_1:A", 100, 100, 50, 50), no_ladder}); });
+    EXPECT_NE(message.find("no sink result for long/ss sg13g2_buf_8 input 35.9 ps rise u_sink_2:B slew (ladder)"),
+              std::string::npos)
+        << message;
+
+    SinkResult no_thevenin = sink("u_sink_1:A", 100, 100, 50, 50);
+    no_thevenin.delay.thevenin.reset();
+    EXPECT_FALSE(has_sink_values(no_thevenin));
+    message = error_of([&] { count_sink_misses({no_thevenin}); });
+    EXPECT_NE(message.find("u_sink_1:A delay (Thevenin)"), std::string::npos) << message;
+    EXPECT_NE(sinks_text({no_thevenin}, "gupi playback").find(" u_sink_1:A 100 none none none NONE 50 50 0 0 ok\n"),
+              std::string::npos);
 }
 
 }  // namespace

@@ -187,7 +187,196 @@ The pi swap fault exchanges C_near and C_far. Its command plays back the pin del
 Sink figures of the Thevenin driver
 -----------------------------------
 
-The playback does not measure the sinks yet, so this table comes from tests/cases/nets/stage_against_ngspice.sh at the commit that adds this page. It simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets ``gupi stage`` beside it. It is a measured table and no gate. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source column is the driver of doc/driver.rst.
+The same playback runs measure every sink of the ladder (a), and ``gupi playback`` sets the Thevenin driver's sink figures of ``gupi stage`` beside them in build/playback/sinks.rst. This is a measured table and no gate, because the SDF takes its sinks from the current-source driver. The run at the commit that adds it gave 504 sink figures, of which 241 miss 5% or 2 ps, 74 delays and 167 slews. The table gives the worst of each net, driver and corner, with its error against the ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Corner
+     - Worst sink delay
+     - Worst sink slew
+     - Delay misses
+     - Slew misses
+   * - short
+     - sg13g2_buf_8
+     - tt
+     - 1.55% (0.68 ps) at u_sink_1:B
+     - 6.07% (0.821 ps) at u_sink_1:B
+     - 0 of 6
+     - 0 of 6
+   * - short
+     - sg13g2_nand3b_1
+     - tt
+     - 8.63% (6.51 ps) at u_sink_1:B, miss
+     - -7.74% (-14.9 ps) at u_sink_1:B, miss
+     - 3 of 6
+     - 2 of 6
+   * - short
+     - sg13g2_buf_8
+     - ss
+     - 1.41% (0.951 ps) at u_sink_1:B
+     - 4.93% (0.992 ps) at u_sink_1:B
+     - 0 of 6
+     - 0 of 6
+   * - short
+     - sg13g2_nand3b_1
+     - ss
+     - 8.49% (10.2 ps) at u_sink_1:B, miss
+     - 7.23% (4.06 ps) at u_sink_1:B, miss
+     - 3 of 6
+     - 3 of 6
+   * - short
+     - sg13g2_buf_8
+     - ff
+     - 1.5% (0.525 ps) at u_sink_1:B
+     - -1.78% (-0.398 ps) at u_sink_1:B
+     - 0 of 6
+     - 0 of 6
+   * - short
+     - sg13g2_nand3b_1
+     - ff
+     - 8.75% (4.68 ps) at u_sink_1:B, miss
+     - -8.55% (-12 ps) at u_sink_1:B, miss
+     - 3 of 6
+     - 2 of 6
+   * - long
+     - sg13g2_buf_8
+     - tt
+     - 13.9% (21.3 ps) at u_sink_1:A, miss
+     - 38.7% (73.7 ps) at u_sink_1:A, miss
+     - 8 of 12
+     - 7 of 12
+   * - long
+     - sg13g2_nand3b_1
+     - tt
+     - 3.66% (44.5 ps) at u_sink_1:A
+     - 10.3% (94.6 ps) at u_sink_1:A, miss
+     - 0 of 12
+     - 6 of 12
+   * - long
+     - sg13g2_buf_8
+     - ss
+     - 4.05% (8.5 ps) at u_sink_1:A
+     - 36.5% (81.7 ps) at u_sink_1:A, miss
+     - 0 of 12
+     - 12 of 12
+   * - long
+     - sg13g2_nand3b_1
+     - ss
+     - 3.34% (29.9 ps) at u_sink_1:A
+     - 7.33% (98.8 ps) at u_sink_1:A, miss
+     - 0 of 12
+     - 2 of 12
+   * - long
+     - sg13g2_buf_8
+     - ff
+     - 22.4% (27.7 ps) at u_sink_1:A, miss
+     - 18.9% (34.8 ps) at u_sink_1:A, miss
+     - 12 of 12
+     - 7 of 12
+   * - long
+     - sg13g2_nand3b_1
+     - ff
+     - 4.04% (34.4 ps) at u_sink_1:A
+     - 13.7% (88.1 ps) at u_sink_1:A, miss
+     - 0 of 12
+     - 12 of 12
+   * - coupled
+     - sg13g2_buf_8
+     - tt
+     - 1.6% (1.47 ps) at u_sink_1:A
+     - 21.8% (14.6 ps) at u_sink_1:A, miss
+     - 0 of 6
+     - 6 of 6
+   * - coupled
+     - sg13g2_nand3b_1
+     - tt
+     - 2.27% (7.4 ps) at u_sink_1:A
+     - 2.24% (12.1 ps) at u_sink_1:A
+     - 0 of 6
+     - 0 of 6
+   * - coupled
+     - sg13g2_buf_8
+     - ss
+     - 1.72% (2.35 ps) at u_sink_1:A
+     - 15.9% (16.1 ps) at u_sink_1:A, miss
+     - 0 of 6
+     - 6 of 6
+   * - coupled
+     - sg13g2_nand3b_1
+     - ss
+     - 2.11% (23.8 ps) at u_sink_1:A
+     - 2.27% (18.3 ps) at u_sink_1:A
+     - 0 of 6
+     - 0 of 6
+   * - coupled
+     - sg13g2_buf_8
+     - ff
+     - 0.857% (0.56 ps) at u_sink_1:A
+     - 22.4% (10.9 ps) at u_sink_1:A, miss
+     - 0 of 6
+     - 6 of 6
+   * - coupled
+     - sg13g2_nand3b_1
+     - ff
+     - 2.5% (5.3 ps) at u_sink_1:A
+     - 2.28% (8.65 ps) at u_sink_1:A
+     - 0 of 6
+     - 0 of 6
+   * - branched
+     - sg13g2_buf_8
+     - tt
+     - 4.77% (2.8 ps) at u_sink_3:A
+     - 18.7% (4.95 ps) at u_sink_1:A, miss
+     - 0 of 18
+     - 18 of 18
+   * - branched
+     - sg13g2_nand3b_1
+     - tt
+     - 13.6% (35.2 ps) at u_sink_1:A, miss
+     - -11.2% (-42.2 ps) at u_sink_3:A, miss
+     - 15 of 18
+     - 12 of 18
+   * - branched
+     - sg13g2_buf_8
+     - ss
+     - 4.3% (3.84 ps) at u_sink_3:A
+     - 14.7% (5.94 ps) at u_sink_1:A, miss
+     - 0 of 18
+     - 18 of 18
+   * - branched
+     - sg13g2_nand3b_1
+     - ss
+     - 13.6% (56.5 ps) at u_sink_1:A, miss
+     - -9.05% (-56.2 ps) at u_sink_3:A, miss
+     - 15 of 18
+     - 12 of 18
+   * - branched
+     - sg13g2_buf_8
+     - ff
+     - 4.99% (2.07 ps) at u_sink_3:A
+     - 23.4% (4.44 ps) at u_sink_1:A, miss
+     - 0 of 18
+     - 18 of 18
+   * - branched
+     - sg13g2_nand3b_1
+     - ff
+     - 13% (24.3 ps) at u_sink_1:A, miss
+     - -11.7% (-32.2 ps) at u_sink_3:A, miss
+     - 15 of 18
+     - 18 of 18
+
+These miss, in plain terms.
+
+- Sink delay misses with sg13g2_nand3b_1 on the short and branched nets at every corner, by up to 13.6%, where the receivers' pin capacitance is the cause as at the pin. It also misses with sg13g2_buf_8 on the long net at tt and ff, by up to 22.4%.
+- Sink slew misses on every net, driver and corner except the short net with sg13g2_buf_8 and the coupled net with sg13g2_nand3b_1, by up to 38.7% on the long net.
+
+Thevenin and current-source drivers on the long net
+---------------------------------------------------
+
+tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets both drivers of ``gupi stage`` beside it. The table is its output at the commit that adds this page. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source driver is described in doc/driver.rst.
 
 .. list-table::
    :header-rows: 1

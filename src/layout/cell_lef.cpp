@@ -1,5 +1,6 @@
 // Pin shapes of the standard cells
 #include "layout/cell_lef.h"
+#include "layout/words.h"
 
 #include "util/error.h"
 #include "util/text.h"
@@ -24,39 +25,6 @@ const Cell& CellLibrary::cell(const std::string& name) const {
 
 namespace {
 
-struct Word {
-    std::string text;
-    int line = 0;
-};
-
-// Split the text into words; a quoted string is one word and '#' opens a comment where a word begins.
-std::vector<Word> words_of(const std::string& text, const std::string& file_name) {
-    std::vector<Word> words;
-    int line = 1;
-    size_t i = 0;
-    while (i < text.size()) {
-        char c = text[i];
-        if (c == '\n') {
-            ++line;
-            ++i;
-        } else if (std::isspace(static_cast<unsigned char>(c))) {
-            ++i;
-        } else if (c == '#') {
-            while (i < text.size() && text[i] != '\n') ++i;
-        } else if (c == '"') {
-            size_t end = text.find('"', i + 1);
-            if (end == std::string::npos || text.find('\n', i) < end)
-                throw Error(file_name + ":" + std::to_string(line) + ": string has no closing '\"'");
-            words.push_back({text.substr(i, end + 1 - i), line});
-            i = end + 1;
-        } else {
-            size_t begin = i;
-            while (i < text.size() && !std::isspace(static_cast<unsigned char>(text[i]))) ++i;
-            words.push_back({text.substr(begin, i - begin), line});
-        }
-    }
-    return words;
-}
 
 class LefReader {
 public:

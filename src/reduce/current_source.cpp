@@ -194,6 +194,65 @@ void check_options(const std::string& net_name, double vdd, const TreeSolveOptio
 // A bound on the samples kept, far above any stage's need
 constexpr double most_steps = 1e7;
 
+// A receiver's pin capacitance may exceed its node's by this share, from rounding.
+constexpr double capacitance_slack = 1e-9;
+
+// Refuse a receiver whose charge cannot be read
+void check_receiver(const std::string& net_name, const std::string& sink, const ReceiverLoad& receiver) {
+    std::string where = "net " + net_name + ": receiver at sink " + sink;
+    if (receiver.voltages.size() < 2) throw Error(where + " has fewer than two voltage levels");
+    if (receiver.charges.size() != receiver.voltages.size())
+        throw Error(where + " has " + std::to_string(receiver.charges.size()) + " charges for " +
+                    std::to_string(receiver.voltages.size()) + " levels");
+    if (!std::isfinite(receiver.pin_capacitance) || receiver.pin_capacitance < 0)
+        throw Error(where + ": pin capacitance " + format_number(receiver.pin_capacitance) + " F");
+    for (std::size_t k = 0; k < receiver.voltages.size(); ++k) {
+        if (!std::isfinite(receiver.voltages[k]) || !std::isfinite(receiver.charges[k]))
+            throw Error(where + ": level " + std::to_string(k) + " is not finite");
+        if (k > 0 && !(receiver.voltages[k] > receiver.voltages[k - 1]))
+            throw Error(where + ": voltage levels do not rise at level " + std::to_string(k));
+        if (k > 0 && receiver.charges[k] < receiver.charges[k - 1])
+            throw Error(where + ": the charge falls at level " + std::to_string(k));
+    }
+}
+
+// A receiver during the solve, with the capacitance its node carries in this step
+struct Receiver {
+    const ReceiverLoad* load = nullptr;
+    int node = 0;
+    double capacitance = 0;
+    double last_change = 0;  // the chord iteration's last change of capacitance
+    double relaxation = 1;   // its share of each new chord taken
+
+    // The band that holds the voltage, the end bands beyond the levels
+    std::size_t band(double voltage) const {
+        const auto& levels = load->voltages;
+        if (voltage <= levels.front()) return 0;
+        if (voltage >= levels.back()) return levels.size() - 2;
+        return static_cast<std::size_t>(std::upper_bound(levels.begin(), levels.end(), voltage) - levels.begin()) - 1;
+    }
+    double band_slope(double voltage) const {
+        std::size_t k = band(voltage);
+        return (load->charges[k + 1] - load->charges[k]) / (load->voltages[k + 1] - load->voltages[k]);
+    }
+    double charge(double voltage) const {
+        std::size_t k = band(voltage);
+        return load->charges[k] + band_slope(voltage) * (voltage - load->voltages[k]);
+    }
+    // Whether the end voltage lies in the start's band, its closed interval
+    bool same_band(double start, double end) const {
+        std::size_t k = band(start);
+        const auto& levels = load->voltages;
+        bool above = k == 0 || end >= levels[k];
+        bool below = k + 2 == levels.size() || end <= levels[k + 1];
+        return above && below;
+    }
+    double chord(double start, double end) const {
+        if (end == start) return band_slope(end);
+        return (charge(end) - charge(start)) / (end - start);
+    }
+};
+
 }  // namespace
 
 PinCurrent table_current(const charz::CurrentTable& table, double time, double voltage) {
@@ -204,20 +263,21 @@ PinCurrent table_current(const charz::CurrentTable& table, double time, double v
 }
 
 TreeWaveforms solve_tree(const wire::RcNet& net, const charz::CurrentTable& table, double vdd, bool rising,
-                         const TreeSolveOptions& options) {
+                         const TreeSolveOptions& options, const std::vector<ReceiverLoad>& receivers) {
     check_table(table);
     TableColumn column(table);
     CurrentSource source = [&column](double time, double voltage) {
         column.set_time(time);
         return column.at(voltage);
     };
-    return solve_tree(net, source, table.network, vdd, rising, options);
+    return solve_tree(net, source, table.network, vdd, rising, options, receivers);
 }
 
 TreeWaveforms solve_tree(const wire::RcNet& net, const CurrentSource& source, const charz::OutputNetwork& network,
-                         double vdd, bool rising, const TreeSolveOptions& options) {
+                         double vdd, bool rising, const TreeSolveOptions& options,
+                         const std::vector<ReceiverLoad>& receivers) {
     check_options(net.name, vdd, options);
-    const Tree tree = build_tree(net, network);
+    Tree tree = build_tree(net, network);
     const int count = static_cast<int>(tree.parent.size());
     const double step = options.step;
     double steps_needed = std::ceil((options.stop - options.start) / step * (1 - 1e-12));
@@ -226,28 +286,7 @@ TreeWaveforms solve_tree(const wire::RcNet& net, const CurrentSource& source, co
                     " s exceed the bound of " + format_number(most_steps));
     const long steps = std::max(1L, static_cast<long>(steps_needed));
 
-    // Sum the conductance and capacitance on each node's diagonal
-    std::vector<double> companion(count);
-    for (int node = 0; node < count; ++node) companion[node] = 2 * tree.capacitance[node] / step;
-    std::vector<double> pivot = companion;
-    for (int node = 1; node < count; ++node) {
-        pivot[node] += tree.to_parent[node];
-        pivot[tree.parent[node]] += tree.to_parent[node];
-    }
-
-    // Eliminate leaf first toward the pin
-    std::vector<double> factor(count, 0.0);
-    for (int node = count - 1; node >= 1; --node) {
-        factor[node] = tree.to_parent[node] / pivot[node];
-        pivot[tree.parent[node]] -= tree.to_parent[node] * factor[node];
-    }
-    const double pin_conductance = pivot[0];
-    std::vector<double> inverse_pivot(count);
-    for (int node = 0; node < count; ++node) inverse_pivot[node] = 1 / pivot[node];
-
-    // Start every node at the edge's first level
-    const double first_level = rising ? 0.0 : vdd;
-    std::vector<double> volts(count, first_level), right(count);
+    // Find the sinks' nodes
     std::vector<const wire::RcPin*> sinks = net.sinks();
     std::vector<int> sink_nodes;
     for (const wire::RcPin* sink : sinks) {
@@ -255,6 +294,48 @@ TreeWaveforms solve_tree(const wire::RcNet& net, const CurrentSource& source, co
             throw Error("net " + net.name + ": sink " + sink->name + " has no node");
         sink_nodes.push_back(tree.position[sink->node]);
     }
+
+    // Take each receiver's pin capacitance out of its node
+    std::vector<Receiver> loads;
+    for (const ReceiverLoad& receiver : receivers) {
+        if (receiver.sink >= sinks.size())
+            throw Error("net " + net.name + ": receiver of sink " + std::to_string(receiver.sink + 1) + " of " +
+                        std::to_string(sinks.size()));
+        check_receiver(net.name, sinks[receiver.sink]->name, receiver);
+        int node = sink_nodes[receiver.sink];
+        double left = tree.capacitance[node] - receiver.pin_capacitance;
+        if (left < -capacitance_slack * receiver.pin_capacitance)
+            throw Error("net " + net.name + ": sink " + sinks[receiver.sink]->name + " holds " +
+                        format_number(tree.capacitance[node]) + " F, less than the receiver's pin capacitance of " +
+                        format_number(receiver.pin_capacitance) + " F that the charge replaces");
+        tree.capacitance[node] = std::max(left, 0.0);
+        loads.push_back({&receiver, node, 0.0});
+    }
+
+    // Sum the conductance and capacitance on each node's diagonal, then eliminate leaf first
+    std::vector<double> companion(count), pivot(count), factor(count, 0.0), inverse_pivot(count);
+    double pin_conductance = 0;
+    auto factorise = [&] {
+        for (int node = 0; node < count; ++node) companion[node] = 2 * tree.capacitance[node] / step;
+        for (const Receiver& load : loads) companion[load.node] += 2 * load.capacitance / step;
+        pivot = companion;
+        for (int node = 1; node < count; ++node) {
+            pivot[node] += tree.to_parent[node];
+            pivot[tree.parent[node]] += tree.to_parent[node];
+        }
+        for (int node = count - 1; node >= 1; --node) {
+            factor[node] = tree.to_parent[node] / pivot[node];
+            pivot[tree.parent[node]] -= tree.to_parent[node] * factor[node];
+        }
+        pin_conductance = pivot[0];
+        for (int node = 0; node < count; ++node) inverse_pivot[node] = 1 / pivot[node];
+    };
+
+    // Start every node at the edge's first level
+    const double first_level = rising ? 0.0 : vdd;
+    std::vector<double> volts(count, first_level), right(count), before(count);
+    for (Receiver& load : loads) load.capacitance = load.band_slope(first_level);
+    factorise();
     TreeWaveforms waveforms;
     waveforms.times.reserve(steps + 1);
     waveforms.pin.reserve(steps + 1);
@@ -272,49 +353,100 @@ TreeWaveforms solve_tree(const wire::RcNet& net, const CurrentSource& source, co
     for (long n = 1; n <= steps; ++n) {
         const double time = options.start + static_cast<double>(n) * step;
 
-        // Form the history term (2C/h - G) v(n) + i(n)
-        for (int node = 0; node < count; ++node) right[node] = companion[node] * volts[node];
-        for (int node = 1; node < count; ++node) {
-            double current = tree.to_parent[node] * (volts[node] - volts[tree.parent[node]]);
-            right[node] -= current;
-            right[tree.parent[node]] += current;
-        }
-        right[0] += pin_current;
-
-        // Eliminate the right side toward the pin
-        for (int node = count - 1; node >= 1; --node) right[tree.parent[node]] += factor[node] * right[node];
-
-        // Solve g v - I(t, v) = right at the pin by Newton
-        double pin = volts[0];
-        bool converged = false;
-        int iteration = 0;
-        double update = 0;
-        while (iteration < options.newton_limit) {
-            ++iteration;
-            PinCurrent driven = source(time, pin);
-            double residual = pin_conductance * pin - driven.amperes - right[0];
-            double slope = pin_conductance - driven.slope;
-            if (!std::isfinite(residual) || !std::isfinite(slope) || slope == 0)
-                throw Error("net " + net.name + ": the driver pin's Newton solve has no usable slope at " +
-                            format_number(time) + " s and " + format_number(pin) + " V");
-            update = residual / slope;
-            pin -= update;
-            if (std::fabs(update) <= tolerance) {
-                converged = true;
-                break;
+        // Take each receiver's band capacitance at the step's start
+        before = volts;
+        bool changed = false;
+        for (Receiver& load : loads) {
+            double slope = load.band_slope(before[load.node]);
+            if (slope != load.capacitance) {
+                load.capacitance = slope;
+                changed = true;
             }
         }
-        if (!converged)
-            throw Error("net " + net.name + ": the driver pin's Newton solve did not converge in " +
-                        std::to_string(options.newton_limit) + " iterations at " + format_number(time) +
-                        " s (last update " + format_number(update) + " V at " + format_number(pin) + " V)");
-        waveforms.most_iterations = std::max(waveforms.most_iterations, iteration);
+        if (changed) {
+            factorise();
+            ++waveforms.refactors;
+        }
 
-        // Substitute back from the pin to the leaves
-        volts[0] = pin;
-        for (int node = 1; node < count; ++node)
-            volts[node] = right[node] * inverse_pivot[node] + factor[node] * volts[tree.parent[node]];
-        pin_current = source(time, pin).amperes;
+        for (int solve = 1;; ++solve) {
+            // Form the history term (2C/h - G) v(n) + i(n)
+            for (int node = 0; node < count; ++node) right[node] = companion[node] * before[node];
+            for (int node = 1; node < count; ++node) {
+                double current = tree.to_parent[node] * (before[node] - before[tree.parent[node]]);
+                right[node] -= current;
+                right[tree.parent[node]] += current;
+            }
+            right[0] += pin_current;
+
+            // Eliminate the right side toward the pin
+            for (int node = count - 1; node >= 1; --node) right[tree.parent[node]] += factor[node] * right[node];
+
+            // Solve g v - I(t, v) = right at the pin by Newton
+            double pin = before[0];
+            bool converged = false;
+            int iteration = 0;
+            double update = 0;
+            while (iteration < options.newton_limit) {
+                ++iteration;
+                PinCurrent driven = source(time, pin);
+                double residual = pin_conductance * pin - driven.amperes - right[0];
+                double slope = pin_conductance - driven.slope;
+                if (!std::isfinite(residual) || !std::isfinite(slope) || slope == 0)
+                    throw Error("net " + net.name + ": the driver pin's Newton solve has no usable slope at " +
+                                format_number(time) + " s and " + format_number(pin) + " V");
+                update = residual / slope;
+                pin -= update;
+                if (std::fabs(update) <= tolerance) {
+                    converged = true;
+                    break;
+                }
+            }
+            if (!converged)
+                throw Error("net " + net.name + ": the driver pin's Newton solve did not converge in " +
+                            std::to_string(options.newton_limit) + " iterations at " + format_number(time) +
+                            " s (last update " + format_number(update) + " V at " + format_number(pin) + " V)");
+            waveforms.most_iterations = std::max(waveforms.most_iterations, iteration);
+
+            // Substitute back from the pin to the leaves
+            double moved = 0;
+            std::vector<double> previous_ends;
+            for (const Receiver& load : loads) previous_ends.push_back(volts[load.node]);
+            volts[0] = pin;
+            for (int node = 1; node < count; ++node)
+                volts[node] = right[node] * inverse_pivot[node] + factor[node] * volts[tree.parent[node]];
+
+            // Solve again with the chord of every receiver that left its band
+            bool exact = true;
+            for (std::size_t r = 0; r < loads.size(); ++r) {
+                Receiver& load = loads[r];
+                double start = before[load.node], end = volts[load.node];
+                if (load.capacitance == load.band_slope(start) && load.same_band(start, end)) continue;
+                exact = false;
+                if (solve > 1) moved = std::max(moved, std::fabs(end - previous_ends[r]));
+                // Halve the share of each new chord when the change turns back without shrinking
+                // to half, since the end voltage can jump across a band edge and back unsettled
+                if (solve == 1) {
+                    load.last_change = 0;
+                    load.relaxation = 1;
+                }
+                double change = load.chord(start, end) - load.capacitance;
+                if (change * load.last_change < 0 && std::fabs(change) > 0.5 * std::fabs(load.last_change))
+                    load.relaxation *= 0.5;
+                load.last_change = change;
+                load.capacitance += load.relaxation * change;
+            }
+            if (exact || (solve > 1 && moved <= tolerance)) {
+                if (solve > 1) waveforms.most_chord_iterations = std::max(waveforms.most_chord_iterations, solve);
+                break;
+            }
+            if (solve == chord_limit)
+                throw Error("net " + net.name + ": a receiver's chord capacitance did not settle in " +
+                            std::to_string(chord_limit) + " solves at " + format_number(time) +
+                            " s (last move " + format_number(moved) + " V)");
+            factorise();
+            ++waveforms.refactors;
+        }
+        pin_current = source(time, volts[0]).amperes;
         record(time);
     }
     return waveforms;

@@ -80,12 +80,24 @@ NldmFigures nldm_row(const ArcTables& tables, double input_slew, const std::stri
     return figures;
 }
 
+int SinkReceivers::count() const {
+    int found = 0;
+    for (const auto& table : tables) found += table ? 1 : 0;
+    return found;
+}
+
 CurrentSourceStage current_source_stage(const wire::RcNet& net, const charz::DriverTables& tables,
                                         const Measure& measure, double input_slew, double expected_slew,
-                                        double first_stop) {
+                                        double first_stop, const SinkReceivers& receivers) {
     if (!(expected_slew > 0) || !std::isfinite(expected_slew))
         throw Error("net " + net.name + ": the expected slew is " + format_number(expected_slew) +
                     " s; it must be positive");
+    std::vector<const wire::RcPin*> sinks = net.sinks();
+    if (receivers.count() > 0 &&
+        (receivers.tables.size() != sinks.size() || receivers.pin_capacitance.size() != sinks.size()))
+        throw Error("net " + net.name + ": " + std::to_string(receivers.tables.size()) + " receiver tables and " +
+                    std::to_string(receivers.pin_capacitance.size()) + " pin capacitances for " +
+                    std::to_string(sinks.size()) + " sinks");
     bool rising = tables.edge == "rise";
     charz::DriverTables::Bracket bracket = tables.bracket(input_slew);
 
@@ -102,22 +114,23 @@ CurrentSourceStage current_source_stage(const wire::RcNet& net, const charz::Dri
     std::vector<const charz::CurrentTable*> solved = {bracket.lower};
     if (bracket.upper != bracket.lower) solved.push_back(bracket.upper);
     std::vector<TreeWaveforms> waveforms;
-    while (true) {
-        waveforms.clear();
-        bool crossed = true;
-        for (const charz::CurrentTable* table : solved) {
-            waveforms.push_back(solve_tree(net, *table, tables.vdd, rising, options));
-            crossed = crossed && all_crossed(waveforms.back(), measure, tables.vdd, rising);
+    auto solve = [&](const std::vector<ReceiverLoad>& loads) {
+        while (true) {
+            waveforms.clear();
+            bool crossed = true;
+            for (const charz::CurrentTable* table : solved) {
+                waveforms.push_back(solve_tree(net, *table, tables.vdd, rising, options, loads));
+                crossed = crossed && all_crossed(waveforms.back(), measure, tables.vdd, rising);
+            }
+            if (crossed) break;
+            if (stage.stop_doublings == stop_doubling_limit)
+                throw Error("net " + net.name + ": the pin or a sink has not crossed its last slew threshold by " +
+                            format_number(options.stop * 1e12) + " ps, after " +
+                            std::to_string(stop_doubling_limit) + " doublings of the stop");
+            options.stop = options.start + 2 * (options.stop - options.start);
+            ++stage.stop_doublings;
         }
-        if (crossed) break;
-        if (stage.stop_doublings == stop_doubling_limit)
-            throw Error("net " + net.name + ": the pin or a sink has not crossed its last slew threshold by " +
-                        format_number(options.stop * 1e12) + " ps, after " + std::to_string(stop_doubling_limit) +
-                        " doublings of the stop");
-        options.stop = options.start + 2 * (options.stop - options.start);
-        ++stage.stop_doublings;
-    }
-    stage.stop = options.stop;
+    };
 
     // Interpolate linearly in the slew
     double weight = solved.size() == 1 ? 0 : bracket.weight;
@@ -133,20 +146,88 @@ CurrentSourceStage current_source_stage(const wire::RcNet& net, const charz::Dri
     auto sink_of = [](const TreeWaveforms& solve, std::size_t sink) -> const std::vector<double>& {
         return solve.sinks[sink];
     };
-    EdgeFigures pin = blend(pin_of, 0);
-    stage.pin_delay = pin.delay;
-    stage.pin_slew = pin.slew;
-    std::vector<const wire::RcPin*> sinks = net.sinks();
-    for (std::size_t index = 0; index < sinks.size(); ++index) {
-        EdgeFigures figures = blend(sink_of, index);
-        SinkFigures sink;
-        sink.pin = sinks[index]->name;
-        sink.delay = figures.delay;
-        sink.slew = figures.slew;
-        stage.sinks.push_back(sink);
+    auto read_figures = [&] {
+        EdgeFigures pin = blend(pin_of, 0);
+        stage.pin_delay = pin.delay;
+        stage.pin_slew = pin.slew;
+        stage.sinks.clear();
+        for (std::size_t index = 0; index < sinks.size(); ++index) {
+            EdgeFigures figures = blend(sink_of, index);
+            SinkFigures sink;
+            sink.pin = sinks[index]->name;
+            sink.delay = figures.delay;
+            sink.slew = figures.slew;
+            stage.sinks.push_back(sink);
+        }
+    };
+    solve({});
+    read_figures();
+
+    // Solve again with the receivers' charge at the last sink slews until they settle
+    stage.receiver_tables = receivers.count();
+    while (stage.receiver_tables > 0) {
+        if (stage.receiver_resolves == receivers.resolve_limit)
+            throw Error("net " + net.name + ": the sink slews have not settled within " +
+                        format_number(100 * receiver_slew_tolerance) + "% after " +
+                        std::to_string(receivers.resolve_limit) + " solves with the receiver charge tables");
+        std::vector<ReceiverLoad> loads;
+        std::vector<double> used;
+        stage.receiver_slews_outside = 0;
+        for (std::size_t index = 0; index < sinks.size(); ++index) {
+            const auto& table = receivers.tables[index];
+            used.push_back(stage.sinks[index].slew);
+            if (!table) continue;
+            bool outside = false;
+            ReceiverLoad load;
+            load.sink = index;
+            load.pin_capacitance = receivers.pin_capacitance[index];
+            load.voltages = table->voltages;
+            load.charges = table->charges_at(stage.sinks[index].slew, &outside);
+            stage.receiver_slews_outside += outside ? 1 : 0;
+            loads.push_back(load);
+        }
+        solve(loads);
+        read_figures();
+        ++stage.receiver_resolves;
+        bool settled = true;
+        for (const ReceiverLoad& load : loads)
+            if (std::fabs(stage.sinks[load.sink].slew - used[load.sink]) >= receiver_slew_tolerance * used[load.sink])
+                settled = false;
+        if (settled) break;
     }
+    stage.stop = options.stop;
     stage.slews_outside = bracket.outside ? 1 : 0;
     return stage;
+}
+
+SinkReceivers find_receivers(const std::string& directory, const std::string& corner, const std::string& edge,
+                             const wire::RcNet& net,
+                             const std::function<double(const std::string& cell, const std::string& pin)>&
+                                 pin_capacitance) {
+    SinkReceivers receivers;
+    for (const wire::RcPin* sink : net.sinks()) {
+        receivers.tables.emplace_back();
+        receivers.pin_capacitance.push_back(0.0);
+        if (sink->cell.empty()) continue;
+        receivers.pin_capacitance.back() = pin_capacitance(sink->cell, sink->pin);
+        std::string path = charz::receiver_charge_path(directory, corner, sink->cell, sink->pin, edge);
+        if (!std::filesystem::exists(path)) continue;
+        std::string text = read_file(path);
+        charz::ReceiverCharge table = charz::parse_receiver_charge(text, path);
+
+        // Refuse a file that holds another pin
+        auto refuse = [&](const std::string& key, const std::string& found, const std::string& wanted) {
+            if (found != wanted)
+                throw Error(path + ":" + std::to_string(header_line(text, key)) + ": " + key + " is '" + found +
+                            "', not '" + wanted + "'");
+        };
+        refuse("corner", table.corner, corner);
+        refuse("cell", table.cell, sink->cell);
+        refuse("pin", table.pin, sink->pin);
+        refuse("edge", table.edge, edge);
+        receivers.tables.back() = table;
+    }
+    return receivers;
 }
 
 std::optional<charz::DriverTables> find_driver_tables(const std::string& directory, const std::string& corner,

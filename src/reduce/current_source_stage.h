@@ -2,11 +2,13 @@
 #pragma once
 
 #include "charz/driver_tables.h"
+#include "charz/receiver_tables.h"
 #include "reduce/current_source.h"
 #include "reduce/network_fit.h"
 #include "reduce/thevenin.h"
 #include "wire/rc_net.h"
 
+#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -28,7 +30,24 @@ struct CurrentSourceStage {
     int stop_doublings = 0;        // times the stop was doubled before every sink crossed
     double step = 0;               // seconds
     double stop = 0;               // seconds, the last solve's
+    int receiver_tables = 0;       // sinks solved with their receiver's charge table
+    int receiver_resolves = 0;     // solves with the charge tables after the Liberty-capacitance solve
+    int receiver_slews_outside = 0;  // sinks whose last slew lay beyond their table's grid
 };
+
+// The receivers of a net's sinks, one place a sink in the net's sink order. A sink with a charge
+// table carries its receiver's charge in place of the Liberty pin capacitance that the net holds
+// there; a sink without one keeps that capacitance.
+struct SinkReceivers {
+    std::vector<std::optional<charz::ReceiverCharge>> tables;
+    std::vector<double> pin_capacitance;   // farads of the Liberty pin capacitance at each sink
+    int resolve_limit = 5;                 // solves with the tables, at most
+
+    int count() const;   // sinks with a table
+};
+
+// Sink slews that change by less than this share between two solves have settled.
+constexpr double receiver_slew_tolerance = 1e-3;
 
 // The most times the stop is doubled before a sink that has not crossed is an error.
 constexpr int stop_doubling_limit = 3;
@@ -41,9 +60,24 @@ constexpr int stop_doubling_limit = 3;
 // threshold in either solve the stop is doubled from the start and both are solved again, at most
 // stop_doubling_limit times, then it is a gupi::Error naming the net. The net must already hold
 // the receivers' pin capacitance.
+//
+// With receiver charge tables, a sink's slew is not known before the solve. The stage is solved
+// first with the Liberty capacitance, then again with each table's charge at the sink slews of the
+// solve before (linear in the slew between grid slews, the end slew held beyond the grid), until
+// every sink slew changes by less than receiver_slew_tolerance. A stage whose slews have not
+// settled after resolve_limit solves with the tables is a gupi::Error giving the count.
 CurrentSourceStage current_source_stage(const wire::RcNet& net, const charz::DriverTables& tables,
                                         const Measure& measure, double input_slew, double expected_slew,
-                                        double first_stop);
+                                        double first_stop, const SinkReceivers& receivers = {});
+
+// The receivers of the net's sinks for one edge of the net: DIR/CORNER/CELL.PIN.EDGE.charge of each
+// instance sink, read when it exists, and the Liberty pin capacitance of each from the function.
+// A port has neither. A garbled table, or one whose header names another corner, cell, pin or
+// edge, is a gupi::Error naming the file and line.
+SinkReceivers find_receivers(const std::string& directory, const std::string& corner, const std::string& edge,
+                             const wire::RcNet& net,
+                             const std::function<double(const std::string& cell, const std::string& pin)>&
+                                 pin_capacitance);
 
 // The table file DIR/CORNER/CELL.FROM.TO.EDGE.current of one arc and output edge, read when it
 // exists. A missing file gives no tables. A garbled file, or one whose header names another

@@ -1,0 +1,262 @@
+// Receiver charge characterisation
+#include "charz/receiver_characterise.h"
+
+#include "charz/driver_characterise.h"
+#include "charz/grid.h"
+#include "spice/template.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+
+namespace gupi::charz {
+
+namespace {
+
+constexpr int time_digits = 12;
+
+std::string level_text(double vdd, bool high) { return high ? format_number(vdd) : "0"; }
+
+// Map subckt ports to deck nodes, as the NLDM decks do
+std::string connections(const Setup& setup, const std::string& switching_pin) {
+    std::string text;
+    for (const auto& port : setup.ports) {
+        std::string node;
+        if (port == "VDD") node = "vdd";
+        else if (port == "VSS") node = "vss";
+        else if (port == setup.cell.output) node = "out";
+        else if (port == switching_pin) node = "in";
+        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
+            node = "side_" + port;
+        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
+        if (!text.empty()) text += ' ';
+        text += node;
+    }
+    return text;
+}
+
+std::string side_sources(const Setup& setup, const PinState& state) {
+    std::string sources;
+    for (const auto& [side, high] : state)
+        sources += "V_" + side + " side_" + side + " 0 " + level_text(setup.corner.vdd, high) + "\n";
+    return sources;
+}
+
+std::string state_words(const PinState& state) { return state.empty() ? "none" : state_text(state); }
+
+std::string job_tag(const Setup& setup, const std::string& pin, const PinState& state) {
+    std::string tag = setup.cell.name + "_" + setup.corner.name + "_" + pin;
+    for (const auto& [side, high] : state) tag += "_" + side + (high ? "1" : "0");
+    return tag;
+}
+
+void check_ran(const spice::Result& result) {
+    if (!result.ok)
+        throw Error("ngspice job " + result.name + " failed: " +
+                    (result.error.empty() ? std::to_string(result.failed.size()) + " values missing, first " +
+                                                result.failed.front()
+                                          : result.error));
+}
+
+spice::RunnerOptions runner_options(const Arguments& arguments, const std::string& root) {
+    spice::RunnerOptions options;
+    options.workers = static_cast<int>(parse_number(arguments.get("jobs", "1"), "--jobs"));
+    if (options.workers < 1) throw Error("--jobs must be at least 1");
+    options.launcher = split_whitespace(arguments.get("launcher", " "));
+    options.use_cache = !arguments.flag("no-cache");
+    options.run_root = root + "/build/runs";
+    options.cache_root = root + "/build/cache";
+    options.environment = spice::environment_from_process();
+    return options;
+}
+
+}  // namespace
+
+std::string render_receiver_charge(const Setup& setup, const std::string& pin, const PinState& state,
+                                   const std::vector<double>& slews) {
+    if (slews.empty()) throw Error(setup.cell.name + " " + pin + ": no slews to characterise the receiver at");
+    std::string rise_ramps, fall_ramps;
+    for (double slew : slews) {
+        if (!(slew > 0)) throw Error(setup.cell.name + " " + pin + ": slew " + format_number(slew) + " s");
+        double rise = ramp_time(setup.header.thresholds, true, slew);
+        double fall = ramp_time(setup.header.thresholds, false, slew);
+        rise_ramps += (rise_ramps.empty() ? "" : " ") + format_number(rise, time_digits);
+        fall_ramps += (fall_ramps.empty() ? "" : " ") + format_number(fall, time_digits);
+    }
+    std::map<std::string, std::string> values = {
+        {"cell", setup.cell.name},
+        {"pin", pin},
+        {"corner", setup.corner.name},
+        {"state", state_words(state)},
+        {"model_section", setup.corner.model_section},
+        {"temperature", format_number(setup.corner.temperature)},
+        {"vdd", format_number(setup.corner.vdd)},
+        {"side_sources", side_sources(setup, state)},
+        {"connections", connections(setup, pin)},
+        {"rise_ramps", rise_ramps},
+        {"fall_ramps", fall_ramps},
+        {"points", std::to_string(slews.size())},
+        {"levels", std::to_string(receiver_levels)},
+        {"steps", std::to_string(receiver_ramp_steps)},
+        {"settle", format_number(receiver_settle_time, time_digits)},
+        {"ramp_start", format_number(receiver_ramp_start, time_digits)}};
+    return spice::render_file(setup.project_root + "/decks/receiver_charge.sp", values);
+}
+
+std::vector<std::string> receiver_charge_results(int points, int levels) {
+    std::vector<std::string> names;
+    for (const char* edge : {"rise", "fall"})
+        for (int point = 0; point < points; ++point)
+            for (int level = 0; level < levels; ++level)
+                names.push_back(std::string("q_") + edge + "_" + std::to_string(point) + "_" + std::to_string(level));
+    return names;
+}
+
+ReceiverCharge receiver_table(const std::map<std::string, double>& values, const Setup& setup, const std::string& pin,
+                              const PinState& state, const std::vector<double>& slews, bool rising) {
+    ReceiverCharge table;
+    table.corner = setup.corner.name;
+    table.cell = setup.cell.name;
+    table.pin = pin;
+    table.edge = rising ? "rise" : "fall";
+    table.state = state_words(state);
+    table.vdd = setup.corner.vdd;
+    table.slews = slews;
+    for (int level = 0; level < receiver_levels; ++level)
+        table.voltages.push_back(level * setup.corner.vdd / (receiver_levels - 1));
+    std::string prefix = std::string("q_") + table.edge + "_";
+    for (std::size_t point = 0; point < slews.size(); ++point)
+        for (int level = 0; level < receiver_levels; ++level) {
+            std::string name = prefix + std::to_string(point) + "_" + std::to_string(level);
+            auto found = values.find(name);
+            if (found == values.end()) throw Error("receiver charge results have no " + name);
+            table.charges.push_back(found->second);
+        }
+    return table;
+}
+
+std::vector<ReceiverCharge> characterise_receiver(const Setup& setup, const std::vector<double>& slews,
+                                                  const std::string& pin, const PinState& state) {
+    spice::Job job;
+    job.name = job_tag(setup, pin, state) + "_receiver_" + std::to_string(slews.size());
+    job.deck = render_receiver_charge(setup, pin, state, slews);
+    job.expected = receiver_charge_results(static_cast<int>(slews.size()), receiver_levels);
+    std::vector<spice::Result> results = setup.runner->run({job});
+    check_ran(results.at(0));
+    return {receiver_table(results[0].values, setup, pin, state, slews, true),
+            receiver_table(results[0].values, setup, pin, state, slews, false)};
+}
+
+std::vector<ReceiverCapacitanceCheck> check_receiver_capacitance(const Setup& setup, const Grid& grid,
+                                                                 const std::string& pin, const PinState& state) {
+    if (grid.slews.empty() || grid.loads.empty()) throw Error(setup.cell.name + ": the grid is empty");
+    double slew = grid.slews[grid.slews.size() / 2];
+    double load = grid.loads[grid.loads.size() / 2];
+    std::vector<ReceiverCharge> tables = characterise_receiver(setup, {slew}, pin, state);
+
+    // Render one charge point an edge, with the characteriser's window doubled
+    std::vector<spice::Job> jobs;
+    for (bool rising : {true, false}) {
+        double ramp = ramp_time(setup.header.thresholds, rising, slew);
+        double expected = grid.largest_output_slew * load / setup.cell.max_capacitance;
+        DelayPoint point;
+        point.id = "c";
+        point.slew = slew;
+        point.load = load;
+        point.stop = 2 * (receiver_ramp_start + ramp + 5 * expected + 0.3e-9);
+        point.input_rise = rising;
+        std::map<std::string, std::string> values = {
+            {"cell", setup.cell.name},
+            {"corner", setup.corner.name},
+            {"model_section", setup.corner.model_section},
+            {"temperature", format_number(setup.corner.temperature)},
+            {"vdd", format_number(setup.corner.vdd)},
+            {"pin", pin},
+            {"edge", rising ? "rise" : "fall"},
+            {"state", state_words(state)},
+            {"side_sources", side_sources(setup, state)},
+            {"start_level", level_text(setup.corner.vdd, !rising)},
+            {"end_level", level_text(setup.corner.vdd, rising)},
+            {"connections", connections(setup, pin)},
+            {"points", render_charge_point(setup.project_root, setup.header.thresholds, setup.corner.vdd, point)}};
+        spice::Job job;
+        job.name = job_tag(setup, pin, state) + (rising ? "_rise" : "_fall") + "_receiver_check";
+        job.deck = spice::render_file(setup.project_root + "/decks/transition.sp", values);
+        job.expected = {"charge_c", "settle_c"};
+        jobs.push_back(job);
+    }
+    std::vector<spice::Result> results = setup.runner->run(jobs);
+
+    // Compare the table's total with the charge point's
+    std::vector<ReceiverCapacitanceCheck> checks;
+    for (std::size_t e = 0; e < 2; ++e) {
+        check_ran(results[e]);
+        bool rising = e == 0;
+        std::vector<double> charges = tables[e].charges_at(slew);
+        ReceiverCapacitanceCheck check;
+        check.pin = pin;
+        check.edge = tables[e].edge;
+        check.slew = slew;
+        check.table = (charges.back() - charges.front()) / setup.corner.vdd;
+        double settle = results[e].values.at("settle_c");
+        bool output_rises = std::fabs(settle - setup.corner.vdd) < std::fabs(settle);
+        if (!is_settled(settle, output_rises ? setup.corner.vdd : 0, setup.corner.vdd))
+            throw Error("ngspice job " + results[e].name + ": the output has not settled (" + format_number(settle) +
+                        " V at the stop)");
+        // The source current is negative while it charges the pin.
+        double charge = rising ? -results[e].values.at("charge_c") : results[e].values.at("charge_c");
+        check.charge_point = charge / setup.corner.vdd;
+        checks.push_back(check);
+    }
+    return checks;
+}
+
+int run_receiver(const Arguments& arguments) {
+    auto began = std::chrono::steady_clock::now();
+    std::string root = arguments.get("root", ".");
+    std::string cell = arguments.get("cell");
+    std::string corner = arguments.get("corner");
+    std::string out = arguments.get("out", root + "/build/receiver");
+    spice::Runner runner(runner_options(arguments, root));
+    Setup setup = make_setup(root, cell, corner, runner);
+    Grid grid = read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
+    std::string report = root + "/lib/" + corner + "/" + cell + ".report";
+    std::map<std::string, PinState> states = read_side_states(read_file(report), report);
+    std::string generated_by = "gupi receiver --cell " + cell + " --corner " + corner;
+
+    // Measure every input pin with an arc, both edges in one job
+    int worst_misses = 0;
+    for (const Arc& arc : find_arcs(setup.cell)) {
+        auto found = states.find(arc.pin);
+        if (found == states.end()) throw Error(report + ": no arc from pin " + arc.pin);
+        std::cerr << "receiver charge of " << cell << " " << arc.pin << " at " << corner << ", side state "
+                  << state_words(found->second) << ": " << grid.slews.size() << " slews, " << receiver_levels
+                  << " levels each\n";
+        for (const ReceiverCharge& table : characterise_receiver(setup, grid.slews, arc.pin, found->second)) {
+            std::string path = receiver_charge_path(out, corner, cell, arc.pin, table.edge);
+            write_file(path, write_receiver_charge(table, generated_by));
+            std::cerr << "wrote " << path << " (" << std::filesystem::file_size(path) << " bytes)\n";
+        }
+
+        // Print the capacitance check
+        for (const ReceiverCapacitanceCheck& check : check_receiver_capacitance(setup, grid, arc.pin, found->second)) {
+            bool miss = std::fabs(check.error()) > receiver_capacitance_bound;
+            worst_misses += miss ? 1 : 0;
+            std::cout << "capacitance " << cell << " " << check.pin << " " << check.edge << " at "
+                      << format_number(check.slew * 1e9) << " ns: table " << format_number(check.table * 1e15, 5)
+                      << " fF, charge point " << format_number(check.charge_point * 1e15, 5) << " fF, "
+                      << format_number(100 * check.error(), 3) << "% " << (miss ? "MISS" : "pass") << "\n";
+        }
+    }
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
+    std::cerr << "receiver charge of " << cell << " at " << corner << " took " << format_number(seconds, 3) << " s, "
+              << worst_misses << " capacitance check(s) beyond " << format_number(100 * receiver_capacitance_bound)
+              << "%\n";
+    return 0;
+}
+
+}  // namespace gupi::charz

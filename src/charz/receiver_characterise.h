@@ -1,0 +1,64 @@
+// Receiver charge characterisation
+#pragma once
+
+#include "charz/characterise.h"
+#include "charz/receiver_tables.h"
+#include "util/arguments.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace gupi::charz {
+
+// Voltage levels from 0 to VDD, and simulation steps across one ramp.
+constexpr int receiver_levels = 21;
+constexpr int receiver_ramp_steps = 400;
+// Time after the ramp that the last level's charge is integrated to, so the receiver has settled
+constexpr double receiver_settle_time = 1e-9;
+
+// Input ramps start here, after the operating point.
+constexpr double receiver_ramp_start = 10e-12;
+
+// Render decks/receiver_charge.sp for one pin, its side state and a set of grid slews.
+std::string render_receiver_charge(const Setup& setup, const std::string& pin, const PinState& state,
+                                   const std::vector<double>& slews);
+
+// Names that decks/receiver_charge.sp prints: q_rise_P_K and q_fall_P_K.
+std::vector<std::string> receiver_charge_results(int points, int levels);
+
+// The table of one input edge from a deck's results.
+ReceiverCharge receiver_table(const std::map<std::string, double>& values, const Setup& setup, const std::string& pin,
+                              const PinState& state, const std::vector<double>& slews, bool rising);
+
+// Both input edges of one pin over the slews, in one ngspice job; the rise comes first. A failed
+// job is a gupi::Error naming it.
+std::vector<ReceiverCharge> characterise_receiver(const Setup& setup, const std::vector<double>& slews,
+                                                  const std::string& pin, const PinState& state);
+
+// The pin capacitance of one edge two ways at one grid slew: the table's charge from 0 to VDD
+// over VDD, and the charge over swing of decks/charge_point.sp as the characteriser measures it
+// (the grid's middle load on the output, integrated until the output settles).
+struct ReceiverCapacitanceCheck {
+    std::string pin;
+    std::string edge;
+    double slew = 0;            // seconds
+    double table = 0;           // farads
+    double charge_point = 0;    // farads
+    double error() const { return table / charge_point - 1; }
+};
+
+// The greatest share by which the two may differ.
+constexpr double receiver_capacitance_bound = 0.02;
+
+// Both edges of one pin at the grid's middle slew, the slew and load the characteriser uses.
+std::vector<ReceiverCapacitanceCheck> check_receiver_capacitance(const Setup& setup, const Grid& grid,
+                                                                 const std::string& pin, const PinState& state);
+
+// gupi receiver --cell CELL --corner CORNER [--out DIR]: write the charge tables of every input
+// pin that has an arc, with the arc's side state from lib/CORNER/CELL.report, over the grid
+// slews of grids/CORNER/CELL.grid, as DIR/CORNER/CELL.PIN.EDGE.charge (DIR build/receiver), and
+// print the capacitance check of each pin.
+int run_receiver(const Arguments& arguments);
+
+}  // namespace gupi::charz

@@ -10,7 +10,7 @@ BUILD   := build/cmake
 GUPI    := $(BUILD)/gupi
 SIM     := --jobs $(JOBS) $(if $(LAUNCHER),--launcher "$(LAUNCHER)")
 
-.PHONY: all build tech wire-table field-solver playback driver test grid lib charz merge midpoints signoff check clean
+.PHONY: all build tech wire-table field-solver playback driver driver-check test grid lib charz merge midpoints signoff check clean
 
 # Run the main job: characterise the cells and merge one library a corner
 all: charz merge
@@ -74,11 +74,16 @@ midpoints: build
 playback: build
 	$(GUPI) playback $(SIM)
 
-# Measure the driver current tables and fit their output networks
+# Measure the driver current tables, fit their output networks, and measure the receiver charge tables
 driver: build
 	for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  $(GUPI) driver --cell $$cell --corner $$corner $(SIM) || exit 1; \
+	  $(GUPI) receiver --cell $$cell --corner $$corner $(SIM) || exit 1; \
 	done; done
+
+# Hold the current-source driver to ngspice at midpoint capacitors and on every test net's ladder
+driver-check: driver
+	$(GUPI) driver-check $(SIM)
 
 signoff:
 	signoff run signoff/gupi.toml

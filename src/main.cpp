@@ -1,6 +1,7 @@
 // The gupi command
 #include "charz/characterise.h"
 #include "charz/driver_command.h"
+#include "charz/receiver_characterise.h"
 #include "liberty/header.h"
 #include "liberty/model.h"
 #include "reduce/command.h"
@@ -11,6 +12,7 @@
 #include "util/arguments.h"
 #include "util/error.h"
 #include "util/text.h"
+#include "verify/driver_check.h"
 #include "verify/pending.h"
 #include "verify/playback.h"
 #include "wire/command.h"
@@ -30,6 +32,7 @@ const char* usage =
     "                                                  write DIR/CORNER/CELL.lib and its report\n"
     "  midpoints --cell CELL --corner CORNER            simulate every grid cell's centre against the tables\n"
     "  driver --cell CELL --corner CORNER [--out DIR]  write the held-output current tables under DIR (build/driver)\n"
+    "  receiver --cell CELL --corner CORNER [--out DIR]  write the receiver charge tables under DIR (build/receiver)\n"
     "  simulate TEMPLATE --name NAME --expect A,B [KEY=VALUE...]\n"
     "                                                  render a deck, run it and print the expected values\n"
     "  merge --name NAME --out FILE LIB...             merge single-cell libraries of one corner\n"
@@ -43,9 +46,10 @@ const char* usage =
     "  nets --spef FILE                                print each net's pins and total R and C\n"
     "  stage --lib FILE --cell CELL --from PIN --edge rise|fall --slew NS --spef FILE --net NET\n"
     "                                                  print the pi model, Thevenin driver and sinks of one net\n"
-    "  report --lib FILE --spef FILE --slew NS [--corner NAME] [--leave-out FILE]\n"
+    "  report --lib FILE --spef FILE --slew NS [--corner NAME] [--leave-out FILE] [--driver DIR] [--csm-leave-out FILE]\n"
     "                                                  print the net report of every net\n"
     "  playback [--nets L] [--cells L] [--corners L] [--figures L]  play the pi model and Ceff back in ngspice\n"
+    "  driver-check [--cells L] [--corners L] [--nets L] [--capacitors yes|no]  hold the current-source driver to ngspice\n"
     "\n"
     "Simulation options:\n"
     "  --jobs N          workers in the pool (default 1)\n"
@@ -222,6 +226,7 @@ int main(int argc, char** argv) {
         if (command == "simulate") return run_simulate(arguments);
         if (command == "midpoints") return run_midpoints(arguments);
         if (command == "driver") return gupi::charz::run_driver(arguments);
+        if (command == "receiver") return gupi::charz::run_receiver(arguments);
         if (command == "header") return run_header(arguments);
         if (command == "pending") return run_pending(arguments);
         if (command == "tech") return gupi::tech::run_tech(arguments);
@@ -231,6 +236,7 @@ int main(int argc, char** argv) {
         if (command == "stage") return gupi::reduce::run_stage(arguments);
         if (command == "report") return gupi::reduce::run_report(arguments);
         if (command == "playback") return gupi::verify::run_playback(arguments);
+        if (command == "driver-check") return gupi::verify::run_driver_check(arguments);
         std::cerr << "gupi: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

@@ -741,7 +741,7 @@ TEST(ReduceReport, TablesEveryNetAndLeavesOutTheListedOnes) {
     EXPECT_NE(report.find("Wire R and C are taken at the typical stack at every corner, with no temperature "
                           "coefficient."),
               std::string::npos);
-    EXPECT_NE(report.find("current-source driver not built yet"), std::string::npos);
+    EXPECT_NE(report.find("The current-source columns are empty, as no driver tables were given."), std::string::npos);
     EXPECT_NE(report.find("The pi-based figures of net wire at nokit_typical are left out: pin slew 12% low"),
               std::string::npos);
     EXPECT_NE(report.find("Net in is driven by the port in"), std::string::npos);

@@ -112,7 +112,7 @@ These are findings 12 to 17 of the design review, on the reducer after the secon
      - The current-source driver interpolated between the capacitor-load current vectors of CCS tables puts the slew 6% to 11.5% high at the midpoint loads, and the sink slew on 2 mm of Metal1 at ss 8% to 11.5% high.
      - high
      - Held-output current tables I(t, V) at every grid slew with a fitted output network, accepted only off its fit at midpoint capacitors and on the 2 mm net at ss and ff.
-     - Partly covered. The held-output tables and the fitted network are built, and on the long net the current-source driver holds 22 of 24 figures against ngspice at ss and ff (doc/driver.rst). Its gate at midpoint capacitors and on every test net is not built yet and stands on the pending list.
+     - ``gupi driver-check`` holds the driver to ngspice at the midpoint capacitors of both cells at three corners and on every test net, and CI runs its sample on the long net at ss and ff. sg13g2_buf_8 holds every figure, and the long net's sink slews lie within 3.3% at every corner. The receivers carry charge tables, because a fixed Liberty pin capacitance put the far-end slew at ff 5.5% to 6.4% low (doc/driver.rst). The misses of sg13g2_nand3b_1 stand on the pending list.
    * - 13
      - On 2 mm of Metal1 at ff the pi model played back with the transistor driver puts the pin slew 9% to 12% low, so a playback gate on every net fails on a clean build.
      - high
@@ -137,4 +137,4 @@ These are findings 12 to 17 of the design review, on the reducer after the secon
      - Held-output current with one C_out per arc and edge misses 56 of 240 buf_8 figures, because the moving output pushes charge into buf_8's internal node.
      - high
      - The output network of each arc, edge and grid slew is C_out in parallel with a series R_m and C_m, fitted on the grid's capacitors.
-     - The fit is built, with a unit test that recovers a known C_out, R_m and C_m within 1%. Its gate on the grid's midpoints is not built yet.
+     - The fit is built, with a unit test that recovers a known C_out, R_m and C_m within 1%. The driver check at the midpoint capacitors holds sg13g2_buf_8 within 4.3% at every corner, and sg13g2_nand3b_1 misses only at 0.71 fF with the slowest inputs at tt and ss, as the probe foresaw.

@@ -19,7 +19,7 @@ gupi has six parts. The characteriser is built for two cells, and the others are
      - routed DEF, tech LEF, the technology file made from the kit's ITF
      - SPEF and the C, L, pi, T and ladder forms of each net
    * - reducer
-     - pi model, Thevenin driver, Ceff, playback and the current-source driver's parts built, its gate not yet
+     - built, with the pi model, the Thevenin driver, Ceff, the current-source driver and their checks against ngspice
      - SPEF, Liberty, netlist
      - pi model, Ceff, sink delays and slews
    * - delay calculator
@@ -39,4 +39,4 @@ You hold every delay and slew figure to 5% or 2 ps, the larger. This covers Libe
 Reducer
 -------
 
-The reducer drives each net from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case. The gupi architecture (Part 2, reducer) reports that OpenSTA's Thevenin calculators miss it by 13% or more, so you build the current-source driver from the start. The characteriser measures the output current with the output held at fixed voltages and fits an output network to each arc, edge and slew. These driver tables are written under build/ and never committed, so the committed Liberty stays NLDM only. The driver then drives the net's whole RC tree, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver on the pi model stays in the net report as a comparison, with every sink's Elmore delay.
+The reducer drives each net from the driver cell. Sink slew on sg13g2_buf_8 driving 2 mm of Metal1 is the hardest case. The gupi architecture (Part 2, reducer) reports that OpenSTA's Thevenin calculators miss it by 13% or more, so you build the current-source driver from the start. The characteriser measures the output current with the output held at fixed voltages and fits an output network to each arc, edge and slew. These driver tables are written under build/ and never committed, so the committed Liberty stays NLDM only. The receivers carry charge tables measured the same way. The driver then drives the net's whole RC tree, and the buf_8 net at ss and ff passes the stage bound before more cells are characterised. The Thevenin driver on the pi model stays in the net report as a comparison, with every sink's Elmore delay.

@@ -376,7 +376,7 @@ These miss, in plain terms.
 Thevenin and current-source drivers on the long net
 ---------------------------------------------------
 
-tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets both drivers of ``gupi stage`` beside it. The table is its output at the commit that adds this page. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source driver is described in doc/driver.rst.
+tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets both drivers of ``gupi stage`` beside it. The table is its output at the commit that adds the receivers' charge tables. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source driver holds all 24 figures, and doc/driver.rst describes it.
 
 .. list-table::
    :header-rows: 1
@@ -393,127 +393,127 @@ tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on th
      - 137.91
      - 135.14
      - -2.01%
-     - 137.07
-     - -0.61%
+     - 136.89
+     - -0.74%
    * - ss rise
      - pin slew
      - 152.47
      - 243.43
      - +59.66%
-     - 155.96
-     - +2.29%
+     - 153.31
+     - +0.55%
    * - ss rise
      - middle delay
      - 241.47
      - 239.40
      - -0.86%
-     - 244.17
-     - +1.12%
+     - 241.07
+     - -0.17%
    * - ss rise
      - middle slew
      - 257.16
      - 288.15
      - +12.05%
-     - 256.21
-     - -0.37%
+     - 256.41
+     - -0.29%
    * - ss rise
      - far delay
      - 278.77
      - 276.07
      - -0.97%
-     - 282.76
-     - +1.43%
+     - 278.43
+     - -0.12%
    * - ss rise
      - far slew
      - 266.99
      - 291.18
      - +9.06%
-     - 260.75
-     - -2.34%
+     - 265.26
+     - -0.65%
    * - ss fall
      - pin delay
      - 143.73
      - 140.05
      - -2.56%
-     - 142.24
-     - -1.03%
+     - 142.10
+     - -1.13%
    * - ss fall
      - pin slew
      - 108.32
      - 226.51
      - +109.11%
-     - 111.38
-     - +2.82%
+     - 109.84
+     - +1.40%
    * - ss fall
      - middle delay
      - 235.92
      - 244.31
      - +3.55%
-     - 238.51
-     - +1.10%
+     - 235.46
+     - -0.20%
    * - ss fall
      - middle slew
      - 217.15
      - 274.01
      - +26.19%
-     - 218.83
-     - +0.78%
+     - 217.06
+     - -0.04%
    * - ss fall
      - far delay
      - 273.01
      - 280.98
      - +2.92%
-     - 277.15
-     - +1.52%
+     - 272.59
+     - -0.15%
    * - ss fall
      - far slew
      - 229.08
      - 277.19
      - +21.00%
-     - 224.73
-     - -1.90%
+     - 226.71
+     - -1.03%
    * - ff rise
      - pin delay
      - 65.83
      - 65.77
      - -0.09%
      - 64.85
-     - -1.48%
+     - -1.49%
    * - ff rise
      - pin slew
      - 39.50
      - 113.28
      - +186.81%
-     - 39.82
-     - +0.82%
+     - 39.60
+     - +0.28%
    * - ff rise
      - middle delay
      - 150.50
      - 171.68
      - +14.07%
-     - 152.21
-     - +1.13%
+     - 150.03
+     - -0.31%
    * - ff rise
      - middle slew
      - 197.38
      - 193.49
      - -1.97%
-     - 192.26
-     - -2.60%
+     - 195.78
+     - -0.81%
    * - ff rise
      - far delay
      - 190.72
      - 209.16
      - +9.67%
-     - 193.15
-     - +1.27%
+     - 190.26
+     - -0.24%
    * - ff rise
      - far slew
      - 211.60
      - 198.18
      - -6.34%
-     - 200.06
-     - -5.45%
+     - 209.28
+     - -1.10%
    * - ff fall
      - pin delay
      - 68.75
@@ -526,33 +526,33 @@ tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on th
      - 29.69
      - 104.15
      - +250.79%
-     - 30.03
-     - +1.14%
+     - 29.95
+     - +0.88%
    * - ff fall
      - middle delay
      - 146.90
      - 174.44
      - +18.74%
-     - 148.71
-     - +1.23%
+     - 146.45
+     - -0.31%
    * - ff fall
      - middle slew
      - 183.24
      - 188.29
      - +2.76%
-     - 178.46
-     - -2.61%
+     - 180.38
+     - -1.56%
    * - ff fall
      - far delay
      - 187.15
      - 211.93
      - +13.24%
-     - 189.91
-     - +1.48%
+     - 186.71
+     - -0.23%
    * - ff fall
      - far slew
      - 199.95
      - 193.11
      - -3.42%
-     - 187.24
-     - -6.36%
+     - 194.37
+     - -2.79%

@@ -1,6 +1,6 @@
 # gupi
 
-gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, extracts routed nets into RC trees and SPEF with the method of the thesis "Parasitic Extraction in Deep-Submicron CMOS Circuits", and reduces each net to a pi model and Ceff. Later steps add the SDF writer. Today it characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners, has `signoff` judge the result, extracts and reduces the project's test nets, and measures the current-source driver.
+gupi computes stage and wire delay for nets of the IHP SG13G2 process. It characterises sg13g2_stdcell cells into NLDM Liberty with ngspice, extracts routed nets into RC trees and SPEF with the method of the thesis "Parasitic Extraction in Deep-Submicron CMOS Circuits", and reduces each net to a pi model and Ceff. Later steps add the SDF writer. Today it characterises sg13g2_buf_8 and sg13g2_nand3b_1 at three corners, has `signoff` judge the result, and extracts, reduces and times the project's test nets with a current-source driver.
 
 ## Commands
 
@@ -53,7 +53,7 @@ Each ngspice job runs in its own folder with its deck and a copy of the kit's .s
 
 ## Nets
 
-`gupi stage` reduces one net of a SPEF to a pi model and Ceff and prints the driver pin and sink figures, `gupi report` writes the net report of every net, and `gupi playback` plays the pi model and Ceff back against the ladder in ngspice (`make playback`). `gupi driver` measures the current-source driver's tables under build/driver/ (`make driver`), and `gupi stage` then prints the current-source figures beside the Thevenin ones. doc/reducer.rst and doc/driver.rst give the methods and their measured errors.
+`gupi stage` reduces one net of a SPEF to a pi model and Ceff and prints the driver pin and sink figures, `gupi report` writes the net report of every net, and `gupi playback` plays the pi model and Ceff back against the ladder in ngspice (`make playback`). `gupi driver` and `gupi receiver` measure the current-source driver's tables and the receivers' charge tables under build/ (`make driver`), and `gupi stage` and `gupi report` then give the current-source figures beside the Thevenin ones. `gupi driver-check` holds the current-source driver to ngspice (`make driver-check`). doc/reducer.rst and doc/driver.rst give the methods and their measured errors.
 
 ## Results
 

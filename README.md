@@ -65,4 +65,11 @@ The figures below come from `signoff run signoff/gupi.toml` on the committed lib
 | ss | 2.75% | all |
 | ff | 3.91% | all |
 
+On the long test net, sg13g2_buf_8 driving 2 mm of minimum-width Metal1 into two receivers, the current-source driver puts every delay and slew at the pin and the sinks within these errors of ngspice at a 73 ps input (tests/cases/nets/stage_against_ngspice.sh, doc/driver.rst). The Thevenin driver of the same net misses the sink slews at ss by 9% to 26%.
+
+| Corner | Worst delay error | Worst slew error | Far-end slew error, rise and fall |
+|---|---|---|---|
+| ss | -1.13% | +1.40% | -0.65%, -1.03% |
+| ff | -1.66% | -2.79% | -1.10%, -2.79% |
+
 Open items stand in signoff/pending, which CI prints. doc/design_review.rst gives the cases of the design reviews and what covers each, and doc/midpoint_scan.rst the interpolation error of the recorded grids.

@@ -184,17 +184,23 @@ TheveninSource fit_source(const ArcTables& tables, const Measure& measure, doubl
     double step_span = std::log((1 - lower) / (1 - upper));
     double tau = source.rd * ceff;
 
-    // Lower rd when even a step is slower than the table
+    // Find the longest ramp whose slew still equals a step's. Both slew thresholds are then
+    // crossed after the ramp's end, where (1 - e^(-x)) / x of the swing is still to come at x = ramp / tau.
+    double flat = bisect([](double x) { return std::expm1(-x) / x; }, 1e-9, 50.0, lower - 1);
+
+    // Lower rd when even a step is slower than the table, keeping the flat ramp's share of tau so
+    // that the source does not jump where rd starts to fall
     if (span <= tau * step_span) {
         source.rd = span / (ceff * step_span);
         source.rd_limited = true;
         tau = source.rd * ceff;
+        source.ramp = flat * tau;
     } else {
-        // Widen the ramp until it is slow enough, then bisect
+        // Widen the ramp until it is slow enough, then bisect beyond the flat part
         auto span_of = [&](double ramp) {
             return ramp_rc_crossing(ramp, tau, upper) - ramp_rc_crossing(ramp, tau, lower);
         };
-        double low = 0, high = span / (upper - lower);
+        double low = flat * tau, high = std::max(span / (upper - lower), 2 * low);
         int doublings = 0;
         while (span_of(high) < span) {
             low = high;

@@ -372,8 +372,10 @@ TEST(ReduceThevenin, FitReproducesTheTableAtCeff) {
 
 TEST(ReduceThevenin, RdIsLoweredJustPastTheStepLimit) {
     // The delay grows by 1 kohm ln 2 per farad, so the slope's R_d is 1 kohm, and a step behind it
-    // into 50 fF has a 20-80% slew of 50 ps ln 4. A table slew 0.1% above that keeps R_d with a
-    // short ramp; 0.1% below it lowers R_d by 0.1% and makes the source a step.
+    // into 50 fF has a 20-80% slew of 50 ps ln 4. So has every ramp up to 0.464213 tau, where
+    // (1 - e^(-x)) / x = 0.8 and the 20% crossing still falls after the ramp. A table slew 0.1%
+    // above that keeps R_d with a ramp just longer than 0.464213 tau; 0.1% below it lowers R_d by
+    // 0.1% and keeps the ramp at 0.464213 of the lower tau, so the source does not jump.
     const double rd = 1000, ceff = 50e-15, step = rd * ceff * std::log(4.0);
     auto delay_ps = [&](double load_ff) { return 20 + rd * std::log(2.0) * load_ff * 1e-3; };
     liberty::Table delay = table_ps_ff({10, 100}, {1, 100}, {delay_ps(1), delay_ps(100), delay_ps(1), delay_ps(100)});
@@ -385,7 +387,11 @@ TEST(ReduceThevenin, RdIsLoweredJustPastTheStepLimit) {
         EXPECT_NEAR(source.rd_slope, rd, 1e-6 * rd);
         EXPECT_EQ(source.rd_limited, share < 1) << share;
         EXPECT_NEAR(source.rd, share < 1 ? rd * share : rd, 1e-6 * rd) << share;
-        EXPECT_EQ(source.ramp == 0, share < 1) << share;
+        double flat = 0.464213 * source.rd * ceff;
+        if (share < 1)
+            EXPECT_NEAR(source.ramp, flat, 1e-5 * flat) << share;
+        else
+            EXPECT_GT(source.ramp, flat * (1 + 1e-5)) << share;
         double tau = source.rd * ceff;
         double fitted = ramp_rc_crossing(source.ramp, tau, 0.8) - ramp_rc_crossing(source.ramp, tau, 0.2);
         EXPECT_NEAR(fitted, slew_ps * 1e-12, 1e-9 * slew_ps * 1e-12) << share;

@@ -5,6 +5,7 @@
 #include "liberty/header.h"
 #include "liberty/model.h"
 #include "reduce/command.h"
+#include "spice/options.h"
 #include "spice/runner.h"
 #include "spef/command.h"
 #include "spice/template.h"
@@ -59,25 +60,12 @@ const char* usage =
 
 using gupi::Arguments;
 
-gupi::spice::RunnerOptions runner_options(const Arguments& arguments) {
-    gupi::spice::RunnerOptions options;
-    options.workers = static_cast<int>(gupi::parse_number(arguments.get("jobs", "1"), "--jobs"));
-    if (options.workers < 1) throw gupi::Error("--jobs must be at least 1");
-    options.launcher = gupi::split_whitespace(arguments.get("launcher", " "));
-    options.use_cache = !arguments.flag("no-cache");
-    std::string root = arguments.get("root", ".");
-    options.run_root = root + "/build/runs";
-    options.cache_root = root + "/build/cache";
-    options.environment = gupi::spice::environment_from_process();
-    return options;
-}
-
 int run_grid(const Arguments& arguments) {
     std::string root = arguments.get("root", ".");
     std::string cell = arguments.get("cell");
     std::string corner = arguments.get("corner");
     int points = static_cast<int>(gupi::parse_number(arguments.get("points", "10"), "--points"));
-    gupi::spice::Runner runner(runner_options(arguments));
+    gupi::spice::Runner runner(gupi::spice::runner_options(arguments, root));
     auto setup = gupi::charz::make_setup(root, cell, corner, runner);
     gupi::charz::prove_function(setup);
     auto grid = gupi::charz::find_grid(setup, points, points);
@@ -93,7 +81,7 @@ int run_characterise(const Arguments& arguments) {
     std::string cell = arguments.get("cell");
     std::string corner = arguments.get("corner");
     std::string out = arguments.get("out");
-    gupi::spice::Runner runner(runner_options(arguments));
+    gupi::spice::Runner runner(gupi::spice::runner_options(arguments, root));
     auto setup = gupi::charz::make_setup(root, cell, corner, runner);
     auto grid = gupi::charz::read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
 
@@ -118,7 +106,7 @@ int run_midpoints(const Arguments& arguments) {
     std::string root = arguments.get("root", ".");
     std::string cell = arguments.get("cell");
     std::string corner = arguments.get("corner");
-    gupi::spice::Runner runner(runner_options(arguments));
+    gupi::spice::Runner runner(gupi::spice::runner_options(arguments, root));
     auto setup = gupi::charz::make_setup(root, cell, corner, runner);
     auto grid = gupi::charz::read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
     auto result = gupi::charz::characterise(setup, grid);
@@ -150,7 +138,8 @@ int run_simulate(const Arguments& arguments) {
     job.name = arguments.get("name");
     job.deck = gupi::spice::render_file(arguments.positional[0], values);
     job.expected = gupi::split(arguments.get("expect"), ',');
-    gupi::spice::Runner runner(runner_options(arguments));
+    std::string root = arguments.get("root", ".");
+    gupi::spice::Runner runner(gupi::spice::runner_options(arguments, root));
     auto result = runner.run({job}).at(0);
     if (!result.ok) {
         std::string missing;

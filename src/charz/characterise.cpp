@@ -33,24 +33,6 @@ std::map<std::string, std::string> common_values(const Setup& setup) {
 
 std::string level(const Setup& setup, bool high) { return high ? format_number(setup.corner.vdd) : "0"; }
 
-// Map subckt ports to deck nodes.
-std::string connections(const Setup& setup, const std::string& switching_pin, const std::string& input_prefix) {
-    std::string text;
-    for (const auto& port : setup.ports) {
-        std::string node;
-        if (port == "VDD") node = "vdd";
-        else if (port == "VSS") node = "vss";
-        else if (port == setup.cell.output) node = "out";
-        else if (port == switching_pin) node = "in";
-        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
-            node = input_prefix + port;
-        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
-        if (!text.empty()) text += ' ';
-        text += node;
-    }
-    return text;
-}
-
 struct SweepPoint {
     std::string id;
     double slew = 0;
@@ -114,7 +96,7 @@ std::string render_sweep_deck(const Setup& setup, const Sweep& sweep, const std:
     values["side_sources"] = sources;
     values["start_level"] = level(setup, !sweep.input_rise);
     values["end_level"] = level(setup, sweep.input_rise);
-    values["connections"] = connections(setup, sweep.pin, "side_");
+    values["connections"] = deck_connections(setup, sweep.pin, "side_");
     values["points"] = points;
     return spice::render_file(deck_path(setup, "transition.sp"), values);
 }
@@ -296,7 +278,7 @@ void prove_function(const Setup& setup) {
     std::string sources;
     for (const auto& pin : inputs) sources += "V_" + pin + " in_" + pin + " 0 0\n";
     values["input_sources"] = sources;
-    values["connections"] = connections(setup, "", "in_");
+    values["connections"] = deck_connections(setup, "", "in_");
     values["vectors"] = rendered;
     job.deck = spice::render_file(deck_path(setup, "function.sp"), values);
 
@@ -458,6 +440,56 @@ std::string characterisation_report(const Setup& setup, const Grid& grid, const 
         for (const auto& candidate : arc.candidates) out << "  candidate " << candidate << "\n";
     }
     return out.str();
+}
+
+void read_report_arcs(const std::string& text, const std::string& file_name,
+                      const std::function<bool(const ReportArc&)>& visit) {
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::vector<std::string> words = split_whitespace(line);
+        if (words.empty() || words[0] != "arc") continue;
+        ReportArc arc;
+        arc.where = file_name + ":" + std::to_string(number);
+        if (words.size() < 7 || words[2] != "->" || words[5] != "state")
+            throw Error(arc.where + ": garbled arc line, expected 'arc PIN -> OUTPUT SENSE state STATE'");
+        arc.pin = words[1];
+        arc.output = words[3];
+        arc.sense = words[4];
+        arc.state.assign(words.begin() + 6, words.end());
+        if (!visit(arc)) return;
+    }
+}
+
+PinState report_arc_state(const ReportArc& arc) {
+    PinState state;
+    if (arc.state.size() == 1 && arc.state[0] == "none") return state;
+    for (const auto& word : arc.state) {
+        std::vector<std::string> pair = split(word, '=');
+        if (pair.size() != 2 || pair[0].empty() || (pair[1] != "0" && pair[1] != "1"))
+            throw Error(arc.where + ": side state '" + word + "' is not PIN=0 or PIN=1");
+        state[pair[0]] = pair[1] == "1";
+    }
+    return state;
+}
+
+std::string deck_connections(const Setup& setup, const std::string& switching_pin, const std::string& input_prefix) {
+    std::string text;
+    for (const auto& port : setup.ports) {
+        std::string node;
+        if (port == "VDD") node = "vdd";
+        else if (port == "VSS") node = "vss";
+        else if (port == setup.cell.output) node = "out";
+        else if (port == switching_pin) node = "in";
+        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
+            node = input_prefix + port;
+        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
+        if (!text.empty()) text += ' ';
+        text += node;
+    }
+    return text;
 }
 
 double share_of_arc_bound(double table_value, double simulated) {

@@ -10,6 +10,7 @@
 #include "liberty/model.h"
 #include "spice/runner.h"
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -55,6 +56,29 @@ CellResult characterise(const Setup& setup, const Grid& grid);
 // The report that records the grid and the chosen side state of every arc.
 std::string characterisation_report(const Setup& setup, const Grid& grid, const CellResult& result,
                                     const std::string& generated_by);
+
+// One arc line of a characterisation report, 'arc PIN -> OUTPUT SENSE state STATE'.
+struct ReportArc {
+    std::string where;                // FILE:LINE
+    std::string pin;
+    std::string output;
+    std::string sense;                // as written, such as negative_unate
+    std::vector<std::string> state;   // the words after "state"
+};
+
+// Hand the arc lines of a characterisation report to visit in file order, until visit returns
+// false. An arc line without its fixed words is a gupi::Error naming file and line.
+void read_report_arcs(const std::string& text, const std::string& file_name,
+                      const std::function<bool(const ReportArc&)>& visit);
+
+// The side state of an arc line, empty for "none". A word other than PIN=0 or PIN=1 is a
+// gupi::Error naming file and line.
+PinState report_arc_state(const ReportArc& arc);
+
+// The subcircuit's ports on deck nodes, in port order: VDD, VSS and the output on vdd, vss and out,
+// the switching pin on in, and each other input on the prefix and its name. A port that is not in
+// the cell table is a gupi::Error.
+std::string deck_connections(const Setup& setup, const std::string& switching_pin, const std::string& input_prefix);
 
 // One delay point of a sweep, rendered from decks/delay_point.sp. It prints delay_ID and slew_ID,
 // the slew as measured between the thresholds and not yet divided by the derate.

@@ -10,7 +10,6 @@
 #include <cmath>
 #include <iostream>
 #include <optional>
-#include <sstream>
 
 namespace gupi::charz {
 
@@ -19,24 +18,6 @@ namespace {
 constexpr int time_digits = 12;
 
 std::string level_text(double vdd, bool high) { return high ? format_number(vdd) : "0"; }
-
-// Map subckt ports to deck nodes, as the NLDM decks do.
-std::string connections(const Setup& setup, const std::string& switching_pin) {
-    std::string text;
-    for (const auto& port : setup.ports) {
-        std::string node;
-        if (port == "VDD") node = "vdd";
-        else if (port == "VSS") node = "vss";
-        else if (port == setup.cell.output) node = "out";
-        else if (port == switching_pin) node = "in";
-        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
-            node = "side_" + port;
-        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
-        if (!text.empty()) text += ' ';
-        text += node;
-    }
-    return text;
-}
 
 bool output_rises(const Arc& arc, bool input_rise) {
     if (arc.sense == Sense::non_unate) throw Error("arc of " + arc.pin + " is not unate");
@@ -100,7 +81,7 @@ std::string render_held_output(const Setup& setup, const std::string& pin, const
         {"fall_ramp", format_number(fall_ramp, time_digits)},
         {"width", format_number(fall_start - ramp_start - rise_ramp, time_digits)},
         {"period", format_number(2 * stop, time_digits)},
-        {"connections", connections(setup, pin)},
+        {"connections", deck_connections(setup, pin, "side_")},
         {"levels", std::to_string(held_output_levels)},
         {"samples", std::to_string(window.samples)},
         {"first_time", format_number(window.first_time, time_digits)},
@@ -156,30 +137,11 @@ bool held_current_settled(const CurrentTable& table, double from_time) {
 
 std::map<std::string, PinState> read_side_states(const std::string& text, const std::string& file_name) {
     std::map<std::string, PinState> states;
-    std::istringstream stream(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::vector<std::string> words = split_whitespace(line);
-        if (words.empty() || words[0] != "arc") continue;
-        std::string where = file_name + ":" + std::to_string(number);
-        if (words.size() < 7 || words[2] != "->" || words[5] != "state")
-            throw Error(where + ": garbled arc line, expected 'arc PIN -> OUTPUT SENSE state STATE'");
-        if (states.count(words[1])) throw Error(where + ": second arc from pin " + words[1]);
-
-        // Read the side state, "none" for a single-input cell
-        PinState state;
-        if (!(words.size() == 7 && words[6] == "none")) {
-            for (std::size_t i = 6; i < words.size(); ++i) {
-                std::vector<std::string> pair = split(words[i], '=');
-                if (pair.size() != 2 || pair[0].empty() || (pair[1] != "0" && pair[1] != "1"))
-                    throw Error(where + ": side state '" + words[i] + "' is not PIN=0 or PIN=1");
-                state[pair[0]] = pair[1] == "1";
-            }
-        }
-        states[words[1]] = state;
-    }
+    read_report_arcs(text, file_name, [&](const ReportArc& arc) {
+        if (states.count(arc.pin)) throw Error(arc.where + ": second arc from pin " + arc.pin);
+        states[arc.pin] = report_arc_state(arc);
+        return true;
+    });
     if (states.empty()) throw Error(file_name + ": no arc lines");
     return states;
 }

@@ -6,6 +6,7 @@
 #include "reduce/command.h"
 #include "reduce/current_source_stage.h"
 #include "reduce/network_fit.h"
+#include "spice/options.h"
 #include "spice/runner.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -18,18 +19,6 @@
 namespace gupi::charz {
 
 namespace {
-
-spice::RunnerOptions runner_options(const Arguments& arguments, const std::string& root) {
-    spice::RunnerOptions options;
-    options.workers = static_cast<int>(parse_number(arguments.get("jobs", "1"), "--jobs"));
-    if (options.workers < 1) throw Error("--jobs must be at least 1");
-    options.launcher = split_whitespace(arguments.get("launcher", " "));
-    options.use_cache = !arguments.flag("no-cache");
-    options.run_root = root + "/build/runs";
-    options.cache_root = root + "/build/cache";
-    options.environment = spice::environment_from_process();
-    return options;
-}
 
 const char* branch_name(reduce::NetworkBranch branch) {
     switch (branch) {
@@ -74,7 +63,7 @@ int run_driver(const Arguments& arguments) {
     std::string cell = arguments.get("cell");
     std::string corner = arguments.get("corner");
     std::string out = arguments.get("out", root + "/build/driver");
-    spice::Runner runner(runner_options(arguments, root));
+    spice::Runner runner(spice::runner_options(arguments, root));
     Setup setup = make_setup(root, cell, corner, runner);
     Grid grid = read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
     std::string report = root + "/lib/" + corner + "/" + cell + ".report";

@@ -1,6 +1,7 @@
 // Driver current tables
 #include "charz/driver_tables.h"
 
+#include "charz/table_text.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -20,41 +21,10 @@ constexpr double milliampere = 1e-3;
 constexpr double picofarad = 1e-12;
 constexpr double kilohm = 1e3;
 
-// Significant digits written
-constexpr int axis_digits = 9;
 constexpr int current_digits = 7;
 
 const std::vector<std::string> header_keys = {"corner", "cell", "arc", "edge", "vdd_V", "input_slews_ns",
                                               "voltages_V", "time_samples"};
-
-std::string axis_text(const std::vector<double>& values, double unit, int digits) {
-    std::string text;
-    for (double value : values) text += ' ' + format_number(value / unit, digits);
-    return text;
-}
-
-// Find the interval of a rising axis that holds the value, the end intervals beyond it.
-std::size_t interval_of(const std::vector<double>& axis, double value) {
-    if (axis.size() < 2 || value <= axis.front()) return 0;
-    if (value >= axis.back()) return axis.size() - 2;
-    return static_cast<std::size_t>(std::upper_bound(axis.begin(), axis.end(), value) - axis.begin()) - 1;
-}
-
-void check_rising(const std::vector<double>& axis, double unit, const std::string& what, const std::string& where) {
-    for (std::size_t i = 1; i < axis.size(); ++i)
-        if (!(axis[i] > axis[i - 1]))
-            throw Error(where + ": " + what + " do not rise at entry " + std::to_string(i + 1) + " (" +
-                        format_number(axis[i - 1] / unit, axis_digits) + " then " +
-                        format_number(axis[i] / unit, axis_digits) + ")");
-}
-
-std::vector<double> numbers_of(const std::vector<std::string>& words, std::size_t first, double unit,
-                               const std::string& where) {
-    std::vector<double> values;
-    for (std::size_t i = first; i < words.size(); ++i)
-        values.push_back(parse_number(words[i], where + ": entry " + std::to_string(i - first + 1)) * unit);
-    return values;
-}
 
 // One slew block while it is read
 struct Block {
@@ -94,45 +64,25 @@ private:
 
     void header_line(const std::vector<std::string>& words) {
         const std::string& key = words[0];
-        if (std::find(header_keys.begin(), header_keys.end(), key) == header_keys.end())
-            throw Error(where() + ": unknown header key '" + key + "'");
-        if (!seen_.insert(key).second) throw Error(where() + ": header key '" + key + "' appears twice");
-        std::size_t count = words.size() - 1;
-        auto want = [&](std::size_t wanted) {
-            if (count != wanted)
-                throw Error(where() + ": '" + key + "' takes " + std::to_string(wanted) + " word(s), not " +
-                            std::to_string(count));
-        };
+        take_header_key(key, header_keys, seen_, where());
         if (key == "corner") {
-            want(1);
-            tables_.corner = words[1];
+            tables_.corner = header_word(words, where());
         } else if (key == "cell") {
-            want(1);
-            tables_.cell = words[1];
+            tables_.cell = header_word(words, where());
         } else if (key == "arc") {
-            want(2);
+            want_words(words, 2, where());
             tables_.from_pin = words[1];
             tables_.to_pin = words[2];
         } else if (key == "edge") {
-            want(1);
-            if (words[1] != "rise" && words[1] != "fall")
-                throw Error(where() + ": edge is '" + words[1] + "', not rise or fall");
-            tables_.edge = words[1];
+            tables_.edge = header_edge(words, where());
         } else if (key == "vdd_V") {
-            want(1);
-            tables_.vdd = parse_number(words[1], where());
-            if (!(tables_.vdd > 0)) throw Error(where() + ": vdd_V must be positive");
+            tables_.vdd = header_vdd(words, where());
         } else if (key == "input_slews_ns") {
-            slews_ = numbers_of(words, 1, nanosecond, where());
-            if (slews_.empty()) throw Error(where() + ": no input slews");
-            if (!(slews_.front() > 0)) throw Error(where() + ": input slews must be positive");
-            check_rising(slews_, nanosecond, "input slews", where());
+            slews_ = header_input_slews(words, where());
         } else if (key == "voltages_V") {
-            voltages_ = numbers_of(words, 1, 1, where());
-            if (voltages_.size() < 2) throw Error(where() + ": at least two voltage levels are needed");
-            check_rising(voltages_, 1, "voltage levels", where());
+            voltages_ = header_voltages(words, where());
         } else if (key == "time_samples") {
-            want(1);
+            want_words(words, 1, where());
             double samples = parse_number(words[1], where());
             if (!(samples >= 2) || samples != std::floor(samples) || samples > 1e6)
                 throw Error(where() + ": time_samples must be a whole number of at least 2");
@@ -140,10 +90,7 @@ private:
         }
     }
 
-    void finish_header() {
-        for (const auto& key : header_keys)
-            if (!seen_.count(key)) throw Error(where() + ": missing header key '" + key + "'");
-    }
+    void finish_header() { check_header_complete(header_keys, seen_, where()); }
 
     void start_block(const std::vector<std::string>& words) {
         if (!block_) finish_header();

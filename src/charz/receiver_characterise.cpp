@@ -3,11 +3,11 @@
 
 #include "charz/driver_characterise.h"
 #include "charz/grid.h"
+#include "spice/options.h"
 #include "spice/template.h"
 #include "util/error.h"
 #include "util/text.h"
 
-#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -20,24 +20,6 @@ namespace {
 constexpr int time_digits = 12;
 
 std::string level_text(double vdd, bool high) { return high ? format_number(vdd) : "0"; }
-
-// Map subckt ports to deck nodes, as the NLDM decks do
-std::string connections(const Setup& setup, const std::string& switching_pin) {
-    std::string text;
-    for (const auto& port : setup.ports) {
-        std::string node;
-        if (port == "VDD") node = "vdd";
-        else if (port == "VSS") node = "vss";
-        else if (port == setup.cell.output) node = "out";
-        else if (port == switching_pin) node = "in";
-        else if (std::find(setup.cell.inputs.begin(), setup.cell.inputs.end(), port) != setup.cell.inputs.end())
-            node = "side_" + port;
-        else throw Error(setup.cell.name + ": netlist port " + port + " is not in the cell table");
-        if (!text.empty()) text += ' ';
-        text += node;
-    }
-    return text;
-}
 
 std::string side_sources(const Setup& setup, const PinState& state) {
     std::string sources;
@@ -62,18 +44,6 @@ void check_ran(const spice::Result& result) {
                                           : result.error));
 }
 
-spice::RunnerOptions runner_options(const Arguments& arguments, const std::string& root) {
-    spice::RunnerOptions options;
-    options.workers = static_cast<int>(parse_number(arguments.get("jobs", "1"), "--jobs"));
-    if (options.workers < 1) throw Error("--jobs must be at least 1");
-    options.launcher = split_whitespace(arguments.get("launcher", " "));
-    options.use_cache = !arguments.flag("no-cache");
-    options.run_root = root + "/build/runs";
-    options.cache_root = root + "/build/cache";
-    options.environment = spice::environment_from_process();
-    return options;
-}
-
 }  // namespace
 
 std::string render_receiver_charge(const Setup& setup, const std::string& pin, const PinState& state,
@@ -96,7 +66,7 @@ std::string render_receiver_charge(const Setup& setup, const std::string& pin, c
         {"temperature", format_number(setup.corner.temperature)},
         {"vdd", format_number(setup.corner.vdd)},
         {"side_sources", side_sources(setup, state)},
-        {"connections", connections(setup, pin)},
+        {"connections", deck_connections(setup, pin, "side_")},
         {"rise_ramps", rise_ramps},
         {"fall_ramps", fall_ramps},
         {"points", std::to_string(slews.size())},
@@ -181,7 +151,7 @@ std::vector<ReceiverCapacitanceCheck> check_receiver_capacitance(const Setup& se
             {"side_sources", side_sources(setup, state)},
             {"start_level", level_text(setup.corner.vdd, !rising)},
             {"end_level", level_text(setup.corner.vdd, rising)},
-            {"connections", connections(setup, pin)},
+            {"connections", deck_connections(setup, pin, "side_")},
             {"points", render_charge_point(setup.project_root, setup.header.thresholds, setup.corner.vdd, point)}};
         spice::Job job;
         job.name = job_tag(setup, pin, state) + (rising ? "_rise" : "_fall") + "_receiver_check";
@@ -221,7 +191,7 @@ int run_receiver(const Arguments& arguments) {
     std::string cell = arguments.get("cell");
     std::string corner = arguments.get("corner");
     std::string out = arguments.get("out", root + "/build/receiver");
-    spice::Runner runner(runner_options(arguments, root));
+    spice::Runner runner(spice::runner_options(arguments, root));
     Setup setup = make_setup(root, cell, corner, runner);
     Grid grid = read_grid(root + "/grids/" + corner + "/" + cell + ".grid");
     std::string report = root + "/lib/" + corner + "/" + cell + ".report";

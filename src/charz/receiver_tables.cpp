@@ -1,6 +1,7 @@
 // Receiver charge tables
 #include "charz/receiver_tables.h"
 
+#include "charz/table_text.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -20,38 +21,6 @@ constexpr int digits = 9;
 
 const std::vector<std::string> header_keys = {"corner", "cell", "pin", "edge", "state", "vdd_V", "input_slews_ns",
                                               "voltages_V"};
-
-std::string axis_text(const std::vector<double>& values, double unit) {
-    std::string text;
-    for (double value : values) text += ' ' + format_number(value / unit, digits);
-    return text;
-}
-
-// The interval of a rising axis that holds the value, the end intervals beyond it
-std::size_t interval_of(const std::vector<double>& axis, double value) {
-    if (axis.size() < 2 || value <= axis.front()) return 0;
-    if (value >= axis.back()) return axis.size() - 2;
-    return static_cast<std::size_t>(std::upper_bound(axis.begin(), axis.end(), value) - axis.begin()) - 1;
-}
-
-std::vector<double> numbers_of(const std::vector<std::string>& words, std::size_t first, double unit,
-                               const std::string& where) {
-    std::vector<double> values;
-    for (std::size_t i = first; i < words.size(); ++i) {
-        double value = parse_number(words[i], where + ": entry " + std::to_string(i - first + 1)) * unit;
-        if (!std::isfinite(value)) throw Error(where + ": entry " + std::to_string(i - first + 1) + " is not finite");
-        values.push_back(value);
-    }
-    return values;
-}
-
-void check_rising(const std::vector<double>& axis, double unit, const std::string& what, const std::string& where) {
-    for (std::size_t i = 1; i < axis.size(); ++i)
-        if (!(axis[i] > axis[i - 1]))
-            throw Error(where + ": " + what + " do not rise at entry " + std::to_string(i + 1) + " (" +
-                        format_number(axis[i - 1] / unit, digits) + " then " + format_number(axis[i] / unit, digits) +
-                        ")");
-}
 
 // The first level at which a row's charge falls, or 0
 std::size_t falling_level(const std::vector<double>& row) {
@@ -87,52 +56,29 @@ private:
 
     void header_line(const std::vector<std::string>& words) {
         const std::string& key = words[0];
-        if (std::find(header_keys.begin(), header_keys.end(), key) == header_keys.end())
-            throw Error(where() + ": unknown header key '" + key + "'");
-        if (!seen_.insert(key).second) throw Error(where() + ": header key '" + key + "' appears twice");
-        auto want = [&](std::size_t wanted) {
-            if (words.size() - 1 != wanted)
-                throw Error(where() + ": '" + key + "' takes " + std::to_string(wanted) + " word(s), not " +
-                            std::to_string(words.size() - 1));
-        };
+        take_header_key(key, header_keys, seen_, where());
         if (key == "corner") {
-            want(1);
-            table_.corner = words[1];
+            table_.corner = header_word(words, where());
         } else if (key == "cell") {
-            want(1);
-            table_.cell = words[1];
+            table_.cell = header_word(words, where());
         } else if (key == "pin") {
-            want(1);
-            table_.pin = words[1];
+            table_.pin = header_word(words, where());
         } else if (key == "edge") {
-            want(1);
-            if (words[1] != "rise" && words[1] != "fall")
-                throw Error(where() + ": edge is '" + words[1] + "', not rise or fall");
-            table_.edge = words[1];
+            table_.edge = header_edge(words, where());
         } else if (key == "state") {
             if (words.size() < 2) throw Error(where() + ": 'state' needs 'none' or PIN=0 and PIN=1 words");
             table_.state.clear();
             for (std::size_t i = 1; i < words.size(); ++i) table_.state += (i > 1 ? " " : "") + words[i];
         } else if (key == "vdd_V") {
-            want(1);
-            table_.vdd = parse_number(words[1], where());
-            if (!std::isfinite(table_.vdd) || !(table_.vdd > 0)) throw Error(where() + ": vdd_V must be positive");
+            table_.vdd = header_vdd(words, where());
         } else if (key == "input_slews_ns") {
-            table_.slews = numbers_of(words, 1, nanosecond, where());
-            if (table_.slews.empty()) throw Error(where() + ": no input slews");
-            if (!(table_.slews.front() > 0)) throw Error(where() + ": input slews must be positive");
-            check_rising(table_.slews, nanosecond, "input slews", where());
+            table_.slews = header_input_slews(words, where());
         } else if (key == "voltages_V") {
-            table_.voltages = numbers_of(words, 1, 1, where());
-            if (table_.voltages.size() < 2) throw Error(where() + ": at least two voltage levels are needed");
-            check_rising(table_.voltages, 1, "voltage levels", where());
+            table_.voltages = header_voltages(words, where());
         }
     }
 
-    void finish_header() {
-        for (const auto& key : header_keys)
-            if (!seen_.count(key)) throw Error(where() + ": missing header key '" + key + "'");
-    }
+    void finish_header() { check_header_complete(header_keys, seen_, where()); }
 
     void charge_line(const std::vector<std::string>& words) {
         if (rows_ == 0) finish_header();
@@ -215,8 +161,8 @@ std::string write_receiver_charge(const ReceiverCharge& table, const std::string
     out << "edge " << table.edge << "\n";
     out << "state " << (table.state.empty() ? "none" : table.state) << "\n";
     out << "vdd_V " << format_number(table.vdd, digits) << "\n";
-    out << "input_slews_ns" << axis_text(table.slews, nanosecond) << "\n";
-    out << "voltages_V" << axis_text(table.voltages, 1) << "\n";
+    out << "input_slews_ns" << axis_text(table.slews, nanosecond, digits) << "\n";
+    out << "voltages_V" << axis_text(table.voltages, 1, digits) << "\n";
     const std::size_t levels = table.voltages.size();
     for (std::size_t s = 0; s < table.slews.size(); ++s) {
         out << "charge_fC " << s;

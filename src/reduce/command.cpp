@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <iostream>
 #include <optional>
 #include <set>
@@ -20,6 +21,41 @@ namespace gupi::reduce {
 namespace {
 
 std::string where(const StageLibrary& library, int line) { return library.file + ":" + std::to_string(line); }
+
+// One line KEY REASON of a leave-out file
+struct LeaveOutLine {
+    int line = 0;
+    std::string key;
+    std::string reason;
+};
+
+// The lines of a leave-out file but blank lines and comments. A key that is_key refuses, a line
+// without a reason and a key given twice are gupi::Errors naming the file and line.
+std::vector<LeaveOutLine> read_leave_out_lines(const std::string& text, const std::string& file_name,
+                                               const std::string& form,
+                                               const std::function<bool(const std::string&)>& is_key) {
+    std::vector<LeaveOutLine> lines;
+    std::set<std::string> keys;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::string content = trim(line);
+        if (content.empty() || content[0] == '#') continue;
+        std::string context = file_name + ":" + std::to_string(number);
+
+        // Split the key from the reason
+        size_t blank = content.find_first_of(" \t");
+        std::string key = content.substr(0, blank);
+        std::string reason = blank == std::string::npos ? "" : trim(content.substr(blank));
+        if (!is_key(key)) throw Error(context + ": '" + key + "' is not " + form);
+        if (reason.empty()) throw Error(context + ": " + key + " has no reason");
+        if (!keys.insert(key).second) throw Error(context + ": " + key + " is given twice");
+        lines.push_back({number, key, reason});
+    }
+    return lines;
+}
 
 const liberty::Group& find_cell(const StageLibrary& library, const std::string& cell) {
     const liberty::Group* found = library.library.child("cell", cell);
@@ -254,65 +290,38 @@ StageResult solve_stage(const ReducedNet& reduced, const StageArc& arc, const li
 }
 
 std::vector<LeaveOutRow> read_leave_out(const std::string& text, const std::string& file_name) {
-    std::vector<LeaveOutRow> rows;
-    std::set<std::string> keys;
-    std::istringstream stream(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::string content = trim(line);
-        if (content.empty() || content[0] == '#') continue;
-        std::string context = file_name + ":" + std::to_string(number);
-
-        // Split the key from the reason
-        size_t blank = content.find_first_of(" \t");
-        std::string key = content.substr(0, blank);
-        std::string reason = blank == std::string::npos ? "" : trim(content.substr(blank));
+    auto is_key = [](const std::string& key) {
         size_t slash = key.find('/');
-        if (slash == std::string::npos || slash == 0 || slash + 1 == key.size())
-            throw Error(context + ": '" + key + "' is not NET/CORNER");
-        if (reason.empty()) throw Error(context + ": " + key + " has no reason");
-        if (!keys.insert(key).second) throw Error(context + ": " + key + " is given twice");
-
+        return slash != std::string::npos && slash != 0 && slash + 1 != key.size();
+    };
+    std::vector<LeaveOutRow> rows;
+    for (const LeaveOutLine& line : read_leave_out_lines(text, file_name, "NET/CORNER", is_key)) {
+        size_t slash = line.key.find('/');
         LeaveOutRow row;
-        row.line = number;
-        row.net = key.substr(0, slash);
-        row.corner = key.substr(slash + 1);
-        row.reason = reason;
+        row.line = line.line;
+        row.net = line.key.substr(0, slash);
+        row.corner = line.key.substr(slash + 1);
+        row.reason = line.reason;
         rows.push_back(row);
     }
     return rows;
 }
 
 std::vector<CsmLeaveOutRow> read_csm_leave_out(const std::string& text, const std::string& file_name) {
-    std::vector<CsmLeaveOutRow> rows;
-    std::set<std::string> keys;
-    std::istringstream stream(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::string content = trim(line);
-        if (content.empty() || content[0] == '#') continue;
-        std::string context = file_name + ":" + std::to_string(number);
-
-        // Split the key from the reason
-        size_t blank = content.find_first_of(" \t");
-        std::string key = content.substr(0, blank);
-        std::string reason = blank == std::string::npos ? "" : trim(content.substr(blank));
+    auto is_key = [](const std::string& key) {
         std::vector<std::string> parts = split(key, '/');
-        if (parts.size() != 3 || std::any_of(parts.begin(), parts.end(), [](const std::string& part) { return part.empty(); }))
-            throw Error(context + ": '" + key + "' is not CELL/NET/CORNER");
-        if (reason.empty()) throw Error(context + ": " + key + " has no reason");
-        if (!keys.insert(key).second) throw Error(context + ": " + key + " is given twice");
-
+        return parts.size() == 3 &&
+               std::none_of(parts.begin(), parts.end(), [](const std::string& part) { return part.empty(); });
+    };
+    std::vector<CsmLeaveOutRow> rows;
+    for (const LeaveOutLine& line : read_leave_out_lines(text, file_name, "CELL/NET/CORNER", is_key)) {
+        std::vector<std::string> parts = split(line.key, '/');
         CsmLeaveOutRow row;
-        row.line = number;
+        row.line = line.line;
         row.cell = parts[0];
         row.net = parts[1];
         row.corner = parts[2];
-        row.reason = reason;
+        row.reason = line.reason;
         rows.push_back(row);
     }
     return rows;

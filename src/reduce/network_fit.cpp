@@ -194,11 +194,9 @@ TreeSolveOptions fit_solve_options(const charz::CurrentTable& table, double expe
     return options;
 }
 
-EdgeFigures network_figures(const charz::CurrentTable& table, const charz::OutputNetwork& network, double vdd,
-                            bool rising, double load, const Measure& measure, const TreeSolveOptions& options) {
-    // Build the one-node net
+wire::RcNet pin_load_net(const std::string& name, double load) {
     wire::RcNet net;
-    net.name = "load";
+    net.name = name;
     net.add_node("pin");
     net.ground.assign(1, load);
     wire::RcPin pin;
@@ -207,10 +205,14 @@ EdgeFigures network_figures(const charz::CurrentTable& table, const charz::Outpu
     pin.driver = true;
     pin.node = 0;
     net.pins.push_back(pin);
+    return net;
+}
 
+EdgeFigures network_figures(const charz::CurrentTable& table, const charz::OutputNetwork& network, double vdd,
+                            bool rising, double load, const Measure& measure, const TreeSolveOptions& options) {
     charz::CurrentTable driven = table;
     driven.network = network;
-    TreeWaveforms waveforms = solve_tree(net, driven, vdd, rising, options);
+    TreeWaveforms waveforms = solve_tree(pin_load_net("load", load), driven, vdd, rising, options);
     return edge_figures(waveforms.times, waveforms.pin, vdd, rising, measure.delay_threshold, measure.slew_lower,
                         measure.slew_upper, measure.slew_derate);
 }

@@ -49,6 +49,9 @@ double fit_bound(double nldm_value);
 TreeSolveOptions fit_solve_options(const charz::CurrentTable& table, double expected_delay, double expected_slew,
                                    const Measure& measure);
 
+// The driver pin alone, named pin, with the load to ground, as a net for the current-source solve.
+wire::RcNet pin_load_net(const std::string& name, double load);
+
 // Delay and slew of the table with the given network driving a capacitor of load farads.
 EdgeFigures network_figures(const charz::CurrentTable& table, const charz::OutputNetwork& network, double vdd,
                             bool rising, double load, const Measure& measure, const TreeSolveOptions& options);

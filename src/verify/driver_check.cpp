@@ -7,6 +7,8 @@
 #include "liberty/table.h"
 #include "reduce/command.h"
 #include "reduce/current_source_stage.h"
+#include "reduce/network_fit.h"
+#include "spice/options.h"
 #include "spice/runner.h"
 #include "spice/template.h"
 #include "util/error.h"
@@ -119,12 +121,7 @@ DriverJudgement judge_driver_check(const std::vector<DriverFigure>& figures, con
     }
 
     // Hold the leave-outs to their rows
-    PendingCheck check;
-    check.check = csm_leave_out_check;
-    check.key_form = "CELL/NET/CORNER";
-    check.prefix = leave_out_prefix;
-    check.complete = coverage.complete;
-    check.whole = coverage.whole;
+    PendingCheck check{csm_leave_out_check, "CELL/NET/CORNER", leave_out_prefix, coverage.complete, coverage.whole};
     judgement.problems = hold_to_pending(missed, rows, pending_name, check);
     return judgement;
 }
@@ -238,20 +235,9 @@ std::string render_capacitor_deck(const std::string& project_root, const Capacit
     if (deck.drivers.size() != deck.loads.size())
         throw Error("capacitor deck of " + deck.where.text() + ": " + std::to_string(deck.drivers.size()) +
                     " drivers for " + std::to_string(deck.loads.size()) + " loads");
-    const liberty::Thresholds& thresholds = deck.thresholds;
     const CheckCase& where = deck.where;
     double vdd = deck.vdd;
-    double ramp = charz::ramp_time(thresholds, where.input_rise, where.input_slew);
-    double input_threshold = where.input_rise ? thresholds.input_rise : thresholds.input_fall;
-    double output_threshold = where.output_rise ? thresholds.output_rise : thresholds.output_fall;
-    double lower = where.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-    double upper = where.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
-    std::string input_edge = where.input_rise ? "RISE" : "FALL";
-    std::string output_edge = where.output_rise ? "RISE" : "FALL";
-    std::string input_level = format_number(input_threshold * vdd, 9);
-    std::string output_level = format_number(output_threshold * vdd, 9);
-    std::string slew_from = format_number((where.output_rise ? lower : upper) * vdd, 9);
-    std::string slew_to = format_number((where.output_rise ? upper : lower) * vdd, 9);
+    EdgeLevels levels = edge_levels(deck.thresholds, vdd, where.input_slew, where.input_rise, where.output_rise);
 
     // Give each load its driver and its three results
     std::string drivers, measures, echoes;
@@ -260,34 +246,26 @@ std::string render_capacitor_deck(const std::string& project_root, const Capacit
         std::string node = "v(load_" + number + ")";
         drivers += "XDRIVER_" + number + " " + deck.drivers[k] + " " + where.cell + "\n";
         drivers += "CLOAD_" + number + " load_" + number + " 0 " + format_number(deck.loads[k], 9) + "\n";
-        measures += "meas tran delay_" + number + " TRIG v(in) VAL=" + input_level + " " + input_edge + "=1 TARG " +
-                    node + " VAL=" + output_level + " " + output_edge + "=1\n";
-        measures += "meas tran slew_" + number + " TRIG " + node + " VAL=" + slew_from + " " + output_edge + "=1 TARG " +
-                    node + " VAL=" + slew_to + " " + output_edge + "=1\n";
+        measures += levels.delay_measure("delay_" + number, node) + "\n";
+        measures += levels.slew_measure("slew_" + number, node) + "\n";
         measures += "let settle_" + number + " = " + node + "[length(" + node + ") - 1]\n";
         for (const char* name : {"delay_", "slew_", "settle_"})
             echoes += std::string("echo \"") + name + number + " = $&" + name + number + "\"\n";
     }
-    std::map<std::string, std::string> values = {
-        {"cell", where.cell},
-        {"count", std::to_string(deck.loads.size())},
-        {"corner", where.corner},
-        {"input_edge", input_edge},
-        {"slew", format_number(where.input_slew)},
-        {"model_section", deck.model_section},
-        {"temperature", format_number(deck.temperature)},
-        {"vdd", format_number(vdd)},
-        {"side_sources", deck.side_sources},
-        {"start_level", where.input_rise ? "0" : format_number(vdd)},
-        {"end_level", where.input_rise ? format_number(vdd) : "0"},
-        {"ramp_start", format_number(input_ramp_start)},
-        {"ramp", format_number(ramp, 9)},
-        {"width", format_number(10 * deck.stop)},
-        {"period", format_number(20 * deck.stop)},
-        {"drivers", drivers},
-        {"step", format_number(deck.step, 6)},
-        {"stop", format_number(deck.stop, 9)},
-        {"measures", measures + echoes}};
+    std::map<std::string, std::string> values = levels.pulse_values(deck.stop);
+    values.insert({{"cell", where.cell},
+                   {"count", std::to_string(deck.loads.size())},
+                   {"corner", where.corner},
+                   {"input_edge", levels.input_edge},
+                   {"slew", format_number(where.input_slew)},
+                   {"model_section", deck.model_section},
+                   {"temperature", format_number(deck.temperature)},
+                   {"vdd", format_number(vdd)},
+                   {"side_sources", deck.side_sources},
+                   {"drivers", drivers},
+                   {"step", format_number(deck.step, 6)},
+                   {"stop", format_number(deck.stop, 9)},
+                   {"measures", measures + echoes}});
     return spice::render_file(project_root + "/decks/driver_check_capacitors.sp", values);
 }
 
@@ -314,21 +292,6 @@ struct LadderRun {
     std::vector<std::string> sinks;  // the net's sinks, on nodes sink_1 to sink_N
     CsmResult csm;
 };
-
-// The driver pin alone with the load to ground, as a net for the current-source solve
-wire::RcNet capacitor_net(double load) {
-    wire::RcNet net;
-    net.name = "capacitor";
-    net.ground.assign(1, load);
-    net.nodes.push_back("pin");
-    wire::RcPin pin;
-    pin.name = "pin";
-    pin.pin = "pin";
-    pin.driver = true;
-    pin.node = 0;
-    net.pins.push_back(pin);
-    return net;
-}
 
 // The current-source figures of a reduced net, with the Thevenin stage that sets the step and stop
 CsmResult solve_csm(const reduce::ReducedNet& reduced, const reduce::StageArc& arc,
@@ -428,7 +391,7 @@ std::vector<CapacitorRun> capacitor_runs(const CellCorner& shared, const std::st
             double latest = 0;
             double fastest = 0;
             for (double load : loads) {
-                reduce::ReducedNet reduced = reduce::reduce_net(capacitor_net(load), library);
+                reduce::ReducedNet reduced = reduce::reduce_net(reduce::pin_load_net("capacitor", load), library);
                 run.csm.push_back(solve_csm(reduced, arc, thresholds, slew, table));
                 double delay = liberty::lookup(arc.delay, slew, load).value;
                 double output_slew = liberty::lookup(arc.slew, slew, load).value;
@@ -635,16 +598,9 @@ int run_driver_check(const Arguments& arguments) {
     // Name the run
     bool whole = cells.size() == driving_cells.size() && corners.size() == test_corners.size() &&
                  nets.size() == test_nets.size() && capacitors == "yes";
-    std::string generated_by = "gupi driver-check";
-    auto add_list = [&](const std::string& name, const std::vector<std::string>& items, size_t all) {
-        if (items.size() == all) return;
-        std::string text;
-        for (const auto& item : items) text += (text.empty() ? "" : ",") + item;
-        generated_by += " --" + name + " " + text;
-    };
-    add_list("cells", cells, driving_cells.size());
-    add_list("corners", corners, test_corners.size());
-    add_list("nets", nets, test_nets.size());
+    std::string generated_by = "gupi driver-check" + list_option_words("cells", cells, driving_cells.size()) +
+                               list_option_words("corners", corners, test_corners.size()) +
+                               list_option_words("nets", nets, test_nets.size());
     if (capacitors == "no") generated_by += " --capacitors no";
     std::string leave_out_path = out + "/leave_out.txt";
     fs::remove(leave_out_path);
@@ -653,7 +609,7 @@ int run_driver_check(const Arguments& arguments) {
     std::vector<PendingRow> rows = read_pending(read_file(pending_path), pending_path);
 
     // Build every case, reading every table before any simulation
-    spice::RunnerOptions options = runner_options(arguments, root);
+    spice::RunnerOptions options = spice::runner_options(arguments, root);
     spice::Runner runner(options);
     CellViews views(root);
     TableStore tables(driver_folder);

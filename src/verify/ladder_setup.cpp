@@ -33,18 +33,6 @@ std::string driver_pin(const std::string& cell) {
     throw Error("no driving arc is chosen for cell " + cell + "; the cells are sg13g2_buf_8 and sg13g2_nand3b_1");
 }
 
-spice::RunnerOptions runner_options(const Arguments& arguments, const std::string& root) {
-    spice::RunnerOptions options;
-    options.workers = static_cast<int>(parse_number(arguments.get("jobs", "1"), "--jobs"));
-    if (options.workers < 1) throw Error("--jobs must be at least 1");
-    options.launcher = split_whitespace(arguments.get("launcher", " "));
-    options.use_cache = !arguments.flag("no-cache");
-    options.run_root = root + "/build/runs";
-    options.cache_root = root + "/build/cache";
-    options.environment = spice::environment_from_process();
-    return options;
-}
-
 std::vector<std::string> list_option(const Arguments& arguments, const std::string& name,
                                      const std::vector<std::string>& all) {
     if (!arguments.flag(name)) return all;
@@ -59,6 +47,13 @@ std::vector<std::string> list_option(const Arguments& arguments, const std::stri
         if (std::find(chosen.begin(), chosen.end(), item) == chosen.end()) chosen.push_back(item);
     }
     return chosen;
+}
+
+std::string list_option_words(const std::string& name, const std::vector<std::string>& chosen, size_t all) {
+    if (chosen.size() == all) return "";
+    std::string text;
+    for (const auto& item : chosen) text += (text.empty() ? "" : ",") + item;
+    return " --" + name + " " + text;
 }
 
 std::string node_name(const std::string& name) {

@@ -3,7 +3,6 @@
 
 #include "charz/tables.h"
 #include "reduce/command.h"
-#include "spice/runner.h"
 #include "util/arguments.h"
 #include "verify/playback.h"
 #include "wire/rc_net.h"
@@ -30,13 +29,14 @@ constexpr int ladder_segments = 50;  // as gupi extract
 // sg13g2_nand3b_1. Another cell is a gupi::Error.
 std::string driver_pin(const std::string& cell);
 
-// The simulation options --jobs, --launcher and --no-cache, with runs and cache under ROOT/build.
-spice::RunnerOptions runner_options(const Arguments& arguments, const std::string& root);
-
 // A comma-separated list option, each item one of all; every item of all when the option is
 // absent. An unknown item is a gupi::Error naming the option.
 std::vector<std::string> list_option(const Arguments& arguments, const std::string& name,
                                      const std::vector<std::string>& all);
+
+// The words " --NAME A,B" that give the chosen items of a list option, or nothing when every item
+// is chosen. Generated files name their command with them.
+std::string list_option_words(const std::string& name, const std::vector<std::string>& chosen, size_t all);
 
 // SPICE node name of a pin, as the forms writer makes it.
 std::string node_name(const std::string& name);

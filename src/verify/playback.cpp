@@ -5,11 +5,10 @@
 #include "spice/template.h"
 #include "util/error.h"
 #include "util/text.h"
+#include "verify/leave_out_rows.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <sstream>
 
@@ -18,23 +17,6 @@ namespace gupi::verify {
 namespace {
 
 std::string picoseconds(double seconds, int digits = 4) { return format_number(seconds * 1e12, digits); }
-
-// A share as a percentage with one decimal, such as "12.3%"
-std::string percentage(double share) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.1f%%", std::fabs(share) * 100);
-    return text;
-}
-
-// Whether the text holds the percentage as a number of its own, so "12%" is not found in "112%".
-bool gives_percentage(const std::string& text, const std::string& percentage) {
-    for (size_t at = text.find(percentage); at != std::string::npos; at = text.find(percentage, at + 1)) {
-        if (at == 0) return true;
-        char before = text[at - 1];
-        if (!std::isdigit(static_cast<unsigned char>(before)) && before != '.') return true;
-    }
-    return false;
-}
 
 std::string leave_out_reason(const LeaveOut& leave_out) {
     const FigureResult& worst = leave_out.worst;
@@ -87,9 +69,7 @@ double share_of_bound(const FigureResult& result) {
 
 bool within_bound(const FigureResult& result) { return share_of_bound(result) <= 1; }
 
-std::string pending_key(const std::string& net_corner) {
-    return std::string("project:") + leave_out_check + ":" + net_corner;
-}
+std::string pending_key(const std::string& net_corner) { return pending_row_key(leave_out_check, net_corner); }
 
 Judgement judge_playback(const std::vector<FigureResult>& results, const std::vector<PendingRow>& rows,
                          const std::string& pending_name, const Coverage& coverage) {
@@ -111,55 +91,18 @@ Judgement judge_playback(const std::vector<FigureResult>& results, const std::ve
     }
 
     Judgement judgement;
+    std::vector<MissedKey> missed;
     for (auto& [key, leave_out] : by_key) {
         leave_out.figures = figures[key];
-        leave_out.measured = percentage(figure_error(leave_out.worst) / leave_out.worst.ladder.value());
+        leave_out.measured = percentage_one_decimal(figure_error(leave_out.worst) / leave_out.worst.ladder.value());
         leave_out.reason = leave_out_reason(leave_out);
         judgement.leave_outs.push_back(leave_out);
+        missed.push_back({key, leave_out.measured, leave_out.reason});
     }
 
-    // Find the rows of the leave-outs
-    std::map<std::string, const PendingRow*> row_of;
-    for (const auto& row : rows) {
-        std::vector<std::string> parts = split(row.key, ':');
-        if (parts.size() < 2 || parts[0] != "project" || parts[1] != leave_out_check) continue;
-        std::string where = pending_name + ":" + std::to_string(row.line) + ": ";
-        if (parts.size() != 3 || split(parts[2], '/').size() != 2) {
-            judgement.problems.push_back(where + "key '" + row.key + "' is not project:pi_figures:NET/CORNER");
-            continue;
-        }
-        if (row_of.count(parts[2])) {
-            judgement.problems.push_back(where + "row " + row.key + " is there twice");
-            continue;
-        }
-        row_of[parts[2]] = &row;
-    }
-
-    // Hold each leave-out to its row
-    for (const auto& leave_out : judgement.leave_outs) {
-        auto found = row_of.find(leave_out.key);
-        if (found == row_of.end()) {
-            judgement.problems.push_back(pending_name + ": no row for " + leave_out.key + ", which misses the bound; add: " +
-                                         pending_key(leave_out.key) + "  " + leave_out.reason);
-            continue;
-        }
-        const PendingRow& row = *found->second;
-        std::string where = pending_name + ":" + std::to_string(row.line) + ": ";
-        if (!starts_with(row.reason, leave_out_prefix))
-            judgement.problems.push_back(where + "the reason of " + row.key + " does not start with '" +
-                                         leave_out_prefix + "'");
-        else if (!gives_percentage(row.reason, leave_out.measured))
-            judgement.problems.push_back(where + "the reason of " + row.key + " does not give the measured error " +
-                                         leave_out.measured + "; measured: " + leave_out.reason);
-    }
-
-    // Find rows whose net and corner no longer miss
-    for (const auto& [key, row] : row_of) {
-        if (by_key.count(key)) continue;
-        if (!coverage.whole && !coverage.complete.count(key)) continue;
-        judgement.problems.push_back(pending_name + ":" + std::to_string(row->line) + ": " + row->key +
-                                     " stands but no figure of " + key + " misses the bound; remove the row");
-    }
+    // Hold the leave-outs to their rows
+    PendingCheck check{leave_out_check, "NET/CORNER", leave_out_prefix, coverage.complete, coverage.whole};
+    judgement.problems = hold_to_pending(missed, rows, pending_name, check);
     return judgement;
 }
 
@@ -344,33 +287,19 @@ std::vector<double> interval_midpoints(const std::vector<double>& slews, const s
 }
 
 ArcRecord read_arc_record(const std::string& text, const std::string& file_name, const std::string& pin) {
-    std::istringstream stream(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::vector<std::string> words = split_whitespace(line);
-        if (words.empty() || words[0] != "arc") continue;
-        std::string where = file_name + ":" + std::to_string(number);
-        if (words.size() < 7 || words[2] != "->" || words[5] != "state")
-            throw Error(where + ": garbled arc line, expected 'arc PIN -> OUTPUT SENSE state STATE'");
-        if (words[1] != pin) continue;
-
-        // Read the side state, "none" for a single-input cell
+    std::optional<ArcRecord> found;
+    charz::read_report_arcs(text, file_name, [&](const charz::ReportArc& arc) {
+        if (arc.pin != pin) return true;
         ArcRecord record;
         record.pin = pin;
-        record.output = words[3];
-        record.sense = sense_from_name(words[4], where);
-        if (words.size() == 7 && words[6] == "none") return record;
-        for (size_t i = 6; i < words.size(); ++i) {
-            std::vector<std::string> pair = split(words[i], '=');
-            if (pair.size() != 2 || pair[0].empty() || (pair[1] != "0" && pair[1] != "1"))
-                throw Error(where + ": side state '" + words[i] + "' is not PIN=0 or PIN=1");
-            record.state[pair[0]] = pair[1] == "1";
-        }
-        return record;
-    }
-    throw Error(file_name + ": no arc from pin " + pin);
+        record.output = arc.output;
+        record.sense = sense_from_name(arc.sense, arc.where);
+        record.state = charz::report_arc_state(arc);
+        found = record;
+        return false;
+    });
+    if (!found) throw Error(file_name + ": no arc from pin " + pin);
+    return *found;
 }
 
 std::string instance_nodes(const std::vector<std::string>& ports, const std::map<std::string, std::string>& nodes,
@@ -397,21 +326,48 @@ std::vector<std::string> deck_results(int sinks) {
     return names;
 }
 
+std::string EdgeLevels::delay_measure(const std::string& name, const std::string& node) const {
+    return "meas tran " + name + " TRIG v(in) VAL=" + input_level + " " + input_edge + "=1 TARG " + node +
+           " VAL=" + output_level + " " + output_edge + "=1";
+}
+
+std::string EdgeLevels::slew_measure(const std::string& name, const std::string& node) const {
+    return "meas tran " + name + " TRIG " + node + " VAL=" + slew_from + " " + output_edge + "=1 TARG " + node +
+           " VAL=" + slew_to + " " + output_edge + "=1";
+}
+
+std::map<std::string, std::string> EdgeLevels::pulse_values(double stop) const {
+    return {{"start_level", start_level},
+            {"end_level", end_level},
+            {"ramp_start", format_number(input_ramp_start)},
+            {"ramp", format_number(ramp, 9)},
+            {"width", format_number(10 * stop)},
+            {"period", format_number(20 * stop)}};
+}
+
+EdgeLevels edge_levels(const liberty::Thresholds& thresholds, double vdd, double input_slew, bool input_rise,
+                       bool output_rise) {
+    double input_threshold = input_rise ? thresholds.input_rise : thresholds.input_fall;
+    double output_threshold = output_rise ? thresholds.output_rise : thresholds.output_fall;
+    double lower = output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    EdgeLevels levels;
+    levels.ramp = charz::ramp_time(thresholds, input_rise, input_slew);
+    levels.input_edge = input_rise ? "RISE" : "FALL";
+    levels.output_edge = output_rise ? "RISE" : "FALL";
+    levels.input_level = format_number(input_threshold * vdd, 9);
+    levels.output_level = format_number(output_threshold * vdd, 9);
+    levels.slew_from = format_number((output_rise ? lower : upper) * vdd, 9);
+    levels.slew_to = format_number((output_rise ? upper : lower) * vdd, 9);
+    levels.start_level = input_rise ? "0" : format_number(vdd);
+    levels.end_level = input_rise ? format_number(vdd) : "0";
+    return levels;
+}
+
 std::string render_playback_deck(const std::string& project_root, const PlaybackDeck& deck) {
-    const liberty::Thresholds& thresholds = deck.thresholds;
     const PlaybackCase& where = deck.where;
     double vdd = deck.vdd;
-    double ramp = charz::ramp_time(thresholds, where.input_rise, where.input_slew);
-    double input_threshold = where.input_rise ? thresholds.input_rise : thresholds.input_fall;
-    double output_threshold = where.output_rise ? thresholds.output_rise : thresholds.output_fall;
-    double lower = where.output_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-    double upper = where.output_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
-    std::string input_edge = where.input_rise ? "RISE" : "FALL";
-    std::string output_edge = where.output_rise ? "RISE" : "FALL";
-    std::string input_level = format_number(input_threshold * vdd, 9);
-    std::string output_level = format_number(output_threshold * vdd, 9);
-    std::string slew_from = format_number((where.output_rise ? lower : upper) * vdd, 9);
-    std::string slew_to = format_number((where.output_rise ? upper : lower) * vdd, 9);
+    EdgeLevels levels = edge_levels(deck.thresholds, vdd, where.input_slew, where.input_rise, where.output_rise);
 
     // Measure each sink as the pin, at the output threshold as the reducer does
     std::string sink_measures, sink_echoes;
@@ -419,48 +375,40 @@ std::string render_playback_deck(const std::string& project_root, const Playback
         std::string node = "v(sink_" + std::to_string(sink) + ")";
         std::string delay = sink_result_name(sink, "delay");
         std::string slew = sink_result_name(sink, "slew");
-        sink_measures += (sink > 1 ? "\n" : "") + std::string("meas tran ") + delay + " TRIG v(in) VAL=" + input_level +
-                         " " + input_edge + "=1 TARG " + node + " VAL=" + output_level + " " + output_edge + "=1\n";
-        sink_measures += "meas tran " + slew + " TRIG " + node + " VAL=" + slew_from + " " + output_edge + "=1 TARG " +
-                         node + " VAL=" + slew_to + " " + output_edge + "=1";
+        sink_measures += (sink > 1 ? "\n" : "") + levels.delay_measure(delay, node) + "\n";
+        sink_measures += levels.slew_measure(slew, node);
         sink_echoes += (sink > 1 ? "\n" : "") + std::string("echo \"") + delay + " = $&" + delay + "\"\n";
         sink_echoes += "echo \"" + slew + " = $&" + slew + "\"";
     }
-    std::map<std::string, std::string> values = {
-        {"cell", where.cell},
-        {"net", where.net},
-        {"corner", where.corner},
-        {"slew", format_number(where.input_slew)},
-        {"model_section", deck.model_section},
-        {"forms", deck.forms_path},
-        {"temperature", format_number(deck.temperature)},
-        {"vdd", format_number(vdd)},
-        {"side_sources", deck.side_sources},
-        {"start_level", where.input_rise ? "0" : format_number(vdd)},
-        {"end_level", where.input_rise ? format_number(vdd) : "0"},
-        {"ramp_start", format_number(input_ramp_start)},
-        {"ramp", format_number(ramp, 9)},
-        {"width", format_number(10 * deck.stop)},
-        {"period", format_number(20 * deck.stop)},
-        {"driver_ladder", deck.driver_ladder},
-        {"ladder_nodes", deck.ladder_nodes},
-        {"receivers", deck.receivers},
-        {"driver_pi", deck.driver_pi},
-        {"c_near", format_number(deck.c_near, 9)},
-        {"resistance", format_number(deck.resistance, 9)},
-        {"c_far", format_number(deck.c_far, 9)},
-        {"driver_ceff", deck.driver_ceff},
-        {"ceff", format_number(deck.ceff, 9)},
-        {"step", format_number(deck.stop / 2000)},
-        {"stop", format_number(deck.stop, 9)},
-        {"input_threshold", input_level},
-        {"output_threshold", output_level},
-        {"input_edge", input_edge},
-        {"output_edge", output_edge},
-        {"slew_from", slew_from},
-        {"slew_to", slew_to},
-        {"sink_measures", sink_measures},
-        {"sink_echoes", sink_echoes}};
+    std::map<std::string, std::string> values = levels.pulse_values(deck.stop);
+    values.insert({{"cell", where.cell},
+                   {"net", where.net},
+                   {"corner", where.corner},
+                   {"slew", format_number(where.input_slew)},
+                   {"model_section", deck.model_section},
+                   {"forms", deck.forms_path},
+                   {"temperature", format_number(deck.temperature)},
+                   {"vdd", format_number(vdd)},
+                   {"side_sources", deck.side_sources},
+                   {"driver_ladder", deck.driver_ladder},
+                   {"ladder_nodes", deck.ladder_nodes},
+                   {"receivers", deck.receivers},
+                   {"driver_pi", deck.driver_pi},
+                   {"c_near", format_number(deck.c_near, 9)},
+                   {"resistance", format_number(deck.resistance, 9)},
+                   {"c_far", format_number(deck.c_far, 9)},
+                   {"driver_ceff", deck.driver_ceff},
+                   {"ceff", format_number(deck.ceff, 9)},
+                   {"step", format_number(deck.stop / 2000)},
+                   {"stop", format_number(deck.stop, 9)},
+                   {"input_threshold", levels.input_level},
+                   {"output_threshold", levels.output_level},
+                   {"input_edge", levels.input_edge},
+                   {"output_edge", levels.output_edge},
+                   {"slew_from", levels.slew_from},
+                   {"slew_to", levels.slew_to},
+                   {"sink_measures", sink_measures},
+                   {"sink_echoes", sink_echoes}});
     return spice::render_file(project_root + "/decks/playback.sp", values);
 }
 

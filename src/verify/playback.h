@@ -175,6 +175,30 @@ struct PlaybackDeck {
 // The input ramp starts here, as in the characteriser's decks.
 constexpr double input_ramp_start = 10e-12;
 
+// The input ramp and the measurement levels of one edge of a deck, the levels in volts as the
+// deck writes them.
+struct EdgeLevels {
+    double ramp = 0;            // seconds from 0 to 100% of the input ramp
+    std::string input_edge;     // RISE or FALL
+    std::string output_edge;
+    std::string input_level;    // delay threshold of the input
+    std::string output_level;   // delay threshold of the output
+    std::string slew_from;      // slew thresholds of the output, in the order the edge crosses them
+    std::string slew_to;
+    std::string start_level;    // the input's rail before and after the ramp
+    std::string end_level;
+
+    // The measure line of the delay from v(in) to the node, and of the node's slew
+    std::string delay_measure(const std::string& name, const std::string& node) const;
+    std::string slew_measure(const std::string& name, const std::string& node) const;
+
+    // The deck values of the input pulse: its levels, its ramp from input_ramp_start, and a width
+    // and period that hold the end level past the stop time
+    std::map<std::string, std::string> pulse_values(double stop) const;
+};
+EdgeLevels edge_levels(const liberty::Thresholds& thresholds, double vdd, double input_slew, bool input_rise,
+                       bool output_rise);
+
 // Names that the deck prints: the six figures, where each pin ends, and the delay and slew of
 // each of the sinks, sink_K_delay and sink_K_slew with K counted from 1.
 std::vector<std::string> deck_results(int sinks);

@@ -301,6 +301,9 @@ TEST(DriverTables, GarbledReportNamesFileAndLine) {
     EXPECT_NE(message.find(arc + ":4: garbled arc line"), std::string::npos) << message;
     EXPECT_NE(error_of([] { read_side_states("# nothing\n", "empty"); }).find("empty: no arc lines"),
               std::string::npos);
+    std::string twice = "arc A -> X positive_unate state none\narc A -> X positive_unate state none\n";
+    EXPECT_NE(error_of([&] { read_side_states(twice, "twice"); }).find("twice:2: second arc from pin A"),
+              std::string::npos);
 }
 
 // Window

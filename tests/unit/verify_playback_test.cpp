@@ -4,6 +4,7 @@
 #include "reduce/command.h"
 #include "util/error.h"
 #include "util/text.h"
+#include "verify/ladder_setup.h"
 
 #include "test_support.h"
 
@@ -267,6 +268,13 @@ TEST(VerifyPlayback, GarbledAndDuplicateRowsFail) {
     EXPECT_TRUE(has_problem(judgement, "pending:4: row project:pi_figures:long/ss is there twice"));
 }
 
+TEST(VerifyPlayback, KeyWithAnEmptyPartFails) {
+    std::vector<PendingRow> rows = {row(2, "project:pi_figures:long/", "left out of the net report: 6.0%")};
+    Judgement judgement = judge_playback({figure(Figure::pi_slew, 100, 94)}, rows, pending_name, {});
+    EXPECT_TRUE(has_problem(judgement, "pending:2: key 'project:pi_figures:long/' is not project:pi_figures:NET/CORNER"))
+        << problems_of(judgement);
+}
+
 TEST(VerifyPlayback, RowsOfOtherChecksAreNotLeaveOuts) {
     std::vector<PendingRow> rows = {row(2, "project:model_playback", "not built yet: playback"),
                                     row(3, "gupi:pi_figures:long/ss", "left out of the net report: 6.0%")};
@@ -290,6 +298,12 @@ TEST(VerifyPlayback, TableShowsTheWorstFigure) {
     }
     std::string table = playback_table({figure(Figure::ceff_delay, 100, 106)}, {Figure::ceff_delay}, "gupi playback");
     EXPECT_NE(table.find("     - 6% (6 ps), miss\n"), std::string::npos) << table;
+}
+
+TEST(VerifyPlayback, ListOptionWordsNameOnlyAPartChoice) {
+    EXPECT_EQ(list_option_words("nets", test_nets, test_nets.size()), "");
+    EXPECT_EQ(list_option_words("nets", {"long", "short"}, test_nets.size()), " --nets long,short");
+    EXPECT_EQ(list_option_words("corners", {"ff"}, test_corners.size()), " --corners ff");
 }
 
 TEST(VerifyPlayback, FigureNames) {
@@ -357,6 +371,15 @@ TEST(VerifyPlayback, GarbledReportFailsWithFileAndLine) {
     EXPECT_NE(message_of("non_unate.report", "S").find(cases + "non_unate.report:3: sense 'non_unate'"),
               std::string::npos);
     EXPECT_NE(message_of("bad_state.report", "A").find(cases + "bad_state.report: no arc from pin A"),
+              std::string::npos);
+}
+
+TEST(VerifyPlayback, RecordIsReadUpToItsArcLine) {
+    // Stop at the arc's own line, so a garbled line after it does not stop the record
+    std::string text = "arc A -> Y negative_unate state B=1\narc B -> garbled\n";
+    ArcRecord record = read_arc_record(text, "inline.report", "A");
+    EXPECT_TRUE(record.state.at("B"));
+    EXPECT_NE(error_of([&] { read_arc_record(text, "inline.report", "B"); }).find("inline.report:2: garbled arc line"),
               std::string::npos);
 }
 

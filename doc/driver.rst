@@ -136,7 +136,7 @@ CI runs a fixed sample, sg13g2_buf_8 on the long net at ss and ff and sg13g2_nan
    * - sg13g2_nand3b_1
      - long
      - ss
-     - -0.417% (-7.85 ps)
+     - -0.418% (-7.86 ps)
      - 1.19% (15.9 ps)
      - -0.481% (-9.74 ps) at u_sink_2:A
      - 1.71% (23 ps) at u_sink_2:A
@@ -202,7 +202,7 @@ CI runs a fixed sample, sg13g2_buf_8 on the long net at ss and ff and sg13g2_nan
      - ff
      - -0.407% (-1.14 ps)
      - 0.744% (8.82 ps)
-     - -0.23% (-0.899 ps) at u_sink_1:A
+     - -0.23% (-0.9 ps) at u_sink_1:A
      - 1.23% (7.92 ps) at u_sink_2:A
      - 0 of 36
    * - sg13g2_nand3b_1
@@ -227,7 +227,7 @@ sg13g2_buf_8 holds every figure at every corner. sg13g2_nand3b_1 misses at the s
 The long net against ngspice
 ----------------------------
 
-tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps and sets ``gupi stage`` beside it. The table is its output at the commit that adds this page. The current-source driver holds all 24 figures, the worst being the far-end falling slew at ff, 2.79% low. The Thevenin driver misses every pin slew by 60% to 251% and the sink slews at ss by 9% to 26%.
+tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps and sets ``gupi stage`` beside it. The table is its output at the commit that adds this page. The current-source driver holds all 24 figures, the worst being the far-end falling slew at ff, 2.79% low. The Thevenin driver misses every pin slew by 59% to 248% and the sink slews at ss by 8.6% to 25.5%.
 
 .. list-table::
    :header-rows: 1
@@ -236,177 +236,177 @@ tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on th
      - Figure
      - ngspice (ps)
      - Current source (ps)
-     - Error
+     - Current source error
      - Thevenin (ps)
-     - Error
+     - Thevenin error
    * - ss rise
      - pin delay
      - 137.91
      - 136.89
      - -0.74%
-     - 135.14
-     - -2.01%
+     - 135.45
+     - -1.78%
    * - ss rise
      - pin slew
      - 152.47
      - 153.31
      - +0.55%
-     - 243.43
-     - +59.66%
+     - 241.92
+     - +58.66%
    * - ss rise
      - middle delay
      - 241.47
      - 241.07
      - -0.17%
-     - 239.40
-     - -0.86%
+     - 239.71
+     - -0.73%
    * - ss rise
      - middle slew
      - 257.16
      - 256.41
      - -0.29%
-     - 288.15
-     - +12.05%
+     - 286.87
+     - +11.55%
    * - ss rise
      - far delay
      - 278.77
      - 278.43
      - -0.12%
-     - 276.07
-     - -0.97%
+     - 276.39
+     - -0.85%
    * - ss rise
      - far slew
      - 266.99
      - 265.26
      - -0.65%
-     - 291.18
-     - +9.06%
+     - 289.91
+     - +8.58%
    * - ss fall
      - pin delay
      - 143.73
      - 142.10
      - -1.13%
-     - 140.05
-     - -2.56%
+     - 140.32
+     - -2.37%
    * - ss fall
      - pin slew
      - 108.32
      - 109.84
      - +1.40%
-     - 226.51
-     - +109.11%
+     - 224.76
+     - +107.49%
    * - ss fall
      - middle delay
      - 235.92
      - 235.46
      - -0.20%
-     - 244.31
-     - +3.55%
+     - 244.58
+     - +3.67%
    * - ss fall
      - middle slew
      - 217.15
      - 217.06
      - -0.04%
-     - 274.01
-     - +26.19%
+     - 272.56
+     - +25.52%
    * - ss fall
      - far delay
      - 273.01
      - 272.59
      - -0.15%
-     - 280.98
-     - +2.92%
+     - 281.25
+     - +3.02%
    * - ss fall
      - far slew
      - 229.08
      - 226.71
      - -1.03%
-     - 277.19
-     - +21.00%
+     - 275.76
+     - +20.38%
    * - ff rise
      - pin delay
      - 65.83
      - 64.85
      - -1.49%
-     - 65.77
-     - -0.09%
+     - 65.87
+     - +0.06%
    * - ff rise
      - pin slew
      - 39.50
      - 39.60
      - +0.28%
-     - 113.28
-     - +186.81%
+     - 112.32
+     - +184.38%
    * - ff rise
      - middle delay
      - 150.50
      - 150.03
      - -0.31%
-     - 171.68
-     - +14.07%
+     - 171.77
+     - +14.13%
    * - ff rise
      - middle slew
      - 197.38
      - 195.78
      - -0.81%
-     - 193.49
-     - -1.97%
+     - 192.93
+     - -2.26%
    * - ff rise
      - far delay
      - 190.72
      - 190.26
      - -0.24%
-     - 209.16
-     - +9.67%
+     - 209.26
+     - +9.72%
    * - ff rise
      - far slew
      - 211.60
      - 209.28
      - -1.10%
-     - 198.18
-     - -6.34%
+     - 197.63
+     - -6.60%
    * - ff fall
      - pin delay
      - 68.75
      - 67.61
      - -1.66%
-     - 68.53
-     - -0.32%
+     - 68.62
+     - -0.19%
    * - ff fall
      - pin slew
      - 29.69
      - 29.95
      - +0.88%
-     - 104.15
-     - +250.79%
+     - 103.21
+     - +247.61%
    * - ff fall
      - middle delay
      - 146.90
      - 146.45
      - -0.31%
-     - 174.44
-     - +18.74%
+     - 174.52
+     - +18.80%
    * - ff fall
      - middle slew
      - 183.24
      - 180.38
      - -1.56%
-     - 188.29
-     - +2.76%
+     - 187.77
+     - +2.47%
    * - ff fall
      - far delay
      - 187.15
      - 186.71
      - -0.23%
-     - 211.93
-     - +13.24%
+     - 212.01
+     - +13.29%
    * - ff fall
      - far slew
      - 199.95
      - 194.37
      - -2.79%
-     - 193.11
-     - -3.42%
+     - 192.60
+     - -3.68%
 
 Held-output deck and tables
 ---------------------------

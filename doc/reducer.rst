@@ -73,7 +73,7 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
      - tt
      - 0.818% (0.576 ps)
      - -7.28% (-3.76 ps), miss
-     - -2.67% (-1.71 ps)
+     - -2.47% (-5.05 ps)
    * - long
      - sg13g2_nand3b_1
      - tt
@@ -83,9 +83,9 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
    * - long
      - sg13g2_buf_8
      - ss
-     - -1.1% (-1.22 ps)
+     - -1.1% (-1.23 ps)
      - 1.15% (1.87 ps)
-     - -5.38% (-5.98 ps), miss
+     - -5.02% (-5.57 ps), miss
    * - long
      - sg13g2_nand3b_1
      - ss
@@ -96,7 +96,7 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
      - sg13g2_buf_8
      - ff
      - 3.29% (1.35 ps)
-     - -14.6% (-5.7 ps), miss
+     - -14.6% (-5.69 ps), miss
      - -1.83% (-2.27 ps)
    * - long
      - sg13g2_nand3b_1
@@ -109,7 +109,7 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
      - tt
      - 0.714% (0.554 ps)
      - 1.82% (0.941 ps)
-     - -0.975% (-0.801 ps)
+     - -0.967% (-0.794 ps)
    * - coupled
      - sg13g2_nand3b_1
      - tt
@@ -121,7 +121,7 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
      - ss
      - 0.804% (0.99 ps)
      - 1.79% (1.48 ps)
-     - -0.229% (-0.296 ps)
+     - -0.228% (-0.295 ps)
    * - coupled
      - sg13g2_nand3b_1
      - ss
@@ -133,7 +133,7 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
      - ff
      - 0.438% (0.224 ps)
      - 1.88% (0.792 ps)
-     - -1.93% (-1.04 ps)
+     - -1.87% (-1.01 ps)
    * - coupled
      - sg13g2_nand3b_1
      - ff
@@ -180,14 +180,14 @@ The table gives the worst error of each figure, from ``gupi playback --jobs 6`` 
 Nine of the twelve net and corner pairs miss. The coupled net passes at every corner.
 
 - On short and branched nets sg13g2_nand3b_1 misses by up to 13.5%. The ladder's receivers are transistor netlists, while the pi model carries their Liberty pin capacitance. Decks edited to load the ladder with that capacitance instead matched the pi model within 0.01 ps on three of these cases, so the receivers' capacitance is the cause, not the reduction.
-- On the long net sg13g2_buf_8's pin slew through the pi model is 5.5% to 14.6% low at ff, and 7.3% low at tt on the falling edge. The design review measured 9% to 12% at ff. Ceff's pin delay is 5.4% low at ss at the fastest input.
+- On the long net sg13g2_buf_8's pin slew through the pi model is 5.5% to 14.6% low at ff, and 7.3% low at tt on the falling edge. The design review measured 9% to 12% at ff. Ceff's pin delay is 5.0% low at ss at the fastest input.
 
 The pi swap fault exchanges C_near and C_far. Its command plays back the pin delay of the long net for sg13g2_buf_8 at ss, whose clean figures lie within 1.1% of the ladder. With the swap they lie 15% to 58% high, and ``signoff run`` catches it.
 
 Sink figures of the Thevenin driver
 -----------------------------------
 
-The same playback runs measure every sink of the ladder (a), and ``gupi playback`` sets the Thevenin driver's sink figures of ``gupi stage`` beside them in build/playback/sinks.rst. This is a measured table and no gate, because the SDF takes its sinks from the current-source driver. The run at the commit that adds it gave 504 sink figures, of which 241 miss 5% or 2 ps, 74 delays and 167 slews. The table gives the worst of each net, driver and corner, with its error against the ladder.
+The same playback runs measure every sink of the ladder (a), and ``gupi playback`` sets the Thevenin driver's sink figures of ``gupi stage`` beside them in build/playback/sinks.rst. This is a measured table and no gate, because the SDF takes its sinks from the current-source driver. The run at the commit that adds it gave 504 sink figures, of which 227 miss 5% or 2 ps, 74 delays and 153 slews. The table gives the worst of each net, driver and corner, with its error against the ladder.
 
 .. list-table::
    :header-rows: 1
@@ -244,92 +244,92 @@ The same playback runs measure every sink of the ladder (a), and ``gupi playback
    * - long
      - sg13g2_buf_8
      - tt
-     - 13.9% (21.3 ps) at u_sink_1:A, miss
-     - 38.7% (73.7 ps) at u_sink_1:A, miss
+     - 14% (21.4 ps) at u_sink_1:A, miss
+     - 37.8% (71.9 ps) at u_sink_1:A, miss
      - 8 of 12
      - 7 of 12
    * - long
      - sg13g2_nand3b_1
      - tt
-     - 3.66% (44.5 ps) at u_sink_1:A
-     - 10.3% (94.6 ps) at u_sink_1:A, miss
+     - 3.54% (43 ps) at u_sink_1:A
+     - 7.94% (72.7 ps) at u_sink_1:A, miss
      - 0 of 12
-     - 6 of 12
+     - 2 of 12
    * - long
      - sg13g2_buf_8
      - ss
-     - 4.05% (8.5 ps) at u_sink_1:A
+     - 4.18% (8.77 ps) at u_sink_1:A
      - 36.5% (81.7 ps) at u_sink_1:A, miss
      - 0 of 12
      - 12 of 12
    * - long
      - sg13g2_nand3b_1
      - ss
-     - 3.34% (29.9 ps) at u_sink_1:A
-     - 7.33% (98.8 ps) at u_sink_1:A, miss
+     - 3.18% (28.5 ps) at u_sink_1:A
+     - 6.13% (82.6 ps) at u_sink_1:A, miss
      - 0 of 12
      - 2 of 12
    * - long
      - sg13g2_buf_8
      - ff
-     - 22.4% (27.7 ps) at u_sink_1:A, miss
+     - 22.5% (27.8 ps) at u_sink_1:A, miss
      - 18.9% (34.8 ps) at u_sink_1:A, miss
      - 12 of 12
      - 7 of 12
    * - long
      - sg13g2_nand3b_1
      - ff
-     - 4.04% (34.4 ps) at u_sink_1:A
-     - 13.7% (88.1 ps) at u_sink_1:A, miss
+     - 3.88% (33 ps) at u_sink_1:A
+     - 11.4% (72.9 ps) at u_sink_1:A, miss
      - 0 of 12
-     - 12 of 12
+     - 2 of 12
    * - coupled
      - sg13g2_buf_8
      - tt
-     - 1.6% (1.47 ps) at u_sink_1:A
-     - 21.8% (14.6 ps) at u_sink_1:A, miss
+     - 1.49% (1.36 ps) at u_sink_1:A
+     - 19.9% (13.3 ps) at u_sink_1:A, miss
      - 0 of 6
      - 6 of 6
    * - coupled
      - sg13g2_nand3b_1
      - tt
-     - 2.27% (7.4 ps) at u_sink_1:A
-     - 2.24% (12.1 ps) at u_sink_1:A
+     - 2.24% (15.4 ps) at u_sink_1:A
+     - 2.16% (11.7 ps) at u_sink_1:A
      - 0 of 6
      - 0 of 6
    * - coupled
      - sg13g2_buf_8
      - ss
-     - 1.72% (2.35 ps) at u_sink_1:A
-     - 15.9% (16.1 ps) at u_sink_1:A, miss
+     - 1.63% (2.23 ps) at u_sink_1:A
+     - 14.3% (14.4 ps) at u_sink_1:A, miss
      - 0 of 6
      - 6 of 6
    * - coupled
      - sg13g2_nand3b_1
      - ss
-     - 2.11% (23.8 ps) at u_sink_1:A
-     - 2.27% (18.3 ps) at u_sink_1:A
+     - 2.1% (23.6 ps) at u_sink_1:A
+     - 2.24% (18.1 ps) at u_sink_1:A
      - 0 of 6
      - 0 of 6
    * - coupled
      - sg13g2_buf_8
      - ff
-     - 0.857% (0.56 ps) at u_sink_1:A
+     - 0.766% (0.5 ps) at u_sink_1:A
      - 22.4% (10.9 ps) at u_sink_1:A, miss
      - 0 of 6
      - 6 of 6
    * - coupled
      - sg13g2_nand3b_1
      - ff
-     - 2.5% (5.3 ps) at u_sink_1:A
-     - 2.28% (8.65 ps) at u_sink_1:A
+     - 2.44% (5.16 ps) at u_sink_1:A
+     - 2.12% (8.03 ps) at u_sink_1:A
      - 0 of 6
      - 0 of 6
    * - branched
      - sg13g2_buf_8
      - tt
-     - 4.77% (2.8 ps) at u_sink_3:A
-     - 18.7% (4.95 ps) at u_sink_1:A, miss
+     - 4.73% (2.78 ps) at u_sink_3:A
+     - 18% (4.76 ps) at u_sink_1:A, miss
      - 0 of 18
      - 18 of 18
    * - branched
@@ -342,41 +342,41 @@ The same playback runs measure every sink of the ladder (a), and ``gupi playback
    * - branched
      - sg13g2_buf_8
      - ss
-     - 4.3% (3.84 ps) at u_sink_3:A
-     - 14.7% (5.94 ps) at u_sink_1:A, miss
+     - 4.27% (3.81 ps) at u_sink_3:A
+     - 14.4% (5.82 ps) at u_sink_1:A, miss
      - 0 of 18
      - 18 of 18
    * - branched
      - sg13g2_nand3b_1
      - ss
-     - 13.6% (56.5 ps) at u_sink_1:A, miss
+     - 13.6% (56.4 ps) at u_sink_1:A, miss
      - -9.05% (-56.2 ps) at u_sink_3:A, miss
      - 15 of 18
      - 12 of 18
    * - branched
      - sg13g2_buf_8
      - ff
-     - 4.99% (2.07 ps) at u_sink_3:A
-     - 23.4% (4.44 ps) at u_sink_1:A, miss
+     - 4.93% (2.05 ps) at u_sink_3:A
+     - 21.9% (4.15 ps) at u_sink_1:A, miss
      - 0 of 18
      - 18 of 18
    * - branched
      - sg13g2_nand3b_1
      - ff
      - 13% (24.3 ps) at u_sink_1:A, miss
-     - -11.7% (-32.2 ps) at u_sink_3:A, miss
+     - -11.8% (-32.2 ps) at u_sink_3:A, miss
      - 15 of 18
      - 18 of 18
 
 These miss, in plain terms.
 
-- Sink delay misses with sg13g2_nand3b_1 on the short and branched nets at every corner, by up to 13.6%, where the receivers' pin capacitance is the cause as at the pin. It also misses with sg13g2_buf_8 on the long net at tt and ff, by up to 22.4%.
-- Sink slew misses on every net, driver and corner except the short net with sg13g2_buf_8 and the coupled net with sg13g2_nand3b_1, by up to 38.7% on the long net.
+- Sink delay misses with sg13g2_nand3b_1 on the short and branched nets at every corner, by up to 13.6%, where the receivers' pin capacitance is the cause as at the pin. It also misses with sg13g2_buf_8 on the long net at tt and ff, by up to 22.5%.
+- Sink slew misses on every net, driver and corner except the short net with sg13g2_buf_8 and the coupled net with sg13g2_nand3b_1, by up to 37.8% on the long net.
 
 Thevenin and current-source drivers on the long net
 ---------------------------------------------------
 
-tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets both drivers of ``gupi stage`` beside it. The table is its output at the commit that adds the receivers' charge tables. The Thevenin driver misses every pin slew by 60% to 251%, every sink slew at ss by 9% to 26%, the sink delays at ff by 9.7% to 18.7%, and the far-end rising slew at ff by 6.3%. The current-source driver holds all 24 figures, and doc/driver.rst describes it.
+tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps, and sets both drivers of ``gupi stage`` beside it. The table is its output at the commit that adds the receivers' charge tables. The Thevenin driver misses every pin slew by 59% to 248%, every sink slew at ss by 8.6% to 25.5%, the sink delays at ff by 9.7% to 18.8%, and the far-end rising slew at ff by 6.6%. The current-source driver holds all 24 figures, and doc/driver.rst describes it.
 
 .. list-table::
    :header-rows: 1
@@ -387,172 +387,172 @@ tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on th
      - Thevenin (ps)
      - Thevenin error
      - Current source (ps)
-     - Current-source error
+     - Current source error
    * - ss rise
      - pin delay
      - 137.91
-     - 135.14
-     - -2.01%
+     - 135.45
+     - -1.78%
      - 136.89
      - -0.74%
    * - ss rise
      - pin slew
      - 152.47
-     - 243.43
-     - +59.66%
+     - 241.92
+     - +58.66%
      - 153.31
      - +0.55%
    * - ss rise
      - middle delay
      - 241.47
-     - 239.40
-     - -0.86%
+     - 239.71
+     - -0.73%
      - 241.07
      - -0.17%
    * - ss rise
      - middle slew
      - 257.16
-     - 288.15
-     - +12.05%
+     - 286.87
+     - +11.55%
      - 256.41
      - -0.29%
    * - ss rise
      - far delay
      - 278.77
-     - 276.07
-     - -0.97%
+     - 276.39
+     - -0.85%
      - 278.43
      - -0.12%
    * - ss rise
      - far slew
      - 266.99
-     - 291.18
-     - +9.06%
+     - 289.91
+     - +8.58%
      - 265.26
      - -0.65%
    * - ss fall
      - pin delay
      - 143.73
-     - 140.05
-     - -2.56%
+     - 140.32
+     - -2.37%
      - 142.10
      - -1.13%
    * - ss fall
      - pin slew
      - 108.32
-     - 226.51
-     - +109.11%
+     - 224.76
+     - +107.49%
      - 109.84
      - +1.40%
    * - ss fall
      - middle delay
      - 235.92
-     - 244.31
-     - +3.55%
+     - 244.58
+     - +3.67%
      - 235.46
      - -0.20%
    * - ss fall
      - middle slew
      - 217.15
-     - 274.01
-     - +26.19%
+     - 272.56
+     - +25.52%
      - 217.06
      - -0.04%
    * - ss fall
      - far delay
      - 273.01
-     - 280.98
-     - +2.92%
+     - 281.25
+     - +3.02%
      - 272.59
      - -0.15%
    * - ss fall
      - far slew
      - 229.08
-     - 277.19
-     - +21.00%
+     - 275.76
+     - +20.38%
      - 226.71
      - -1.03%
    * - ff rise
      - pin delay
      - 65.83
-     - 65.77
-     - -0.09%
+     - 65.87
+     - +0.06%
      - 64.85
      - -1.49%
    * - ff rise
      - pin slew
      - 39.50
-     - 113.28
-     - +186.81%
+     - 112.32
+     - +184.38%
      - 39.60
      - +0.28%
    * - ff rise
      - middle delay
      - 150.50
-     - 171.68
-     - +14.07%
+     - 171.77
+     - +14.13%
      - 150.03
      - -0.31%
    * - ff rise
      - middle slew
      - 197.38
-     - 193.49
-     - -1.97%
+     - 192.93
+     - -2.26%
      - 195.78
      - -0.81%
    * - ff rise
      - far delay
      - 190.72
-     - 209.16
-     - +9.67%
+     - 209.26
+     - +9.72%
      - 190.26
      - -0.24%
    * - ff rise
      - far slew
      - 211.60
-     - 198.18
-     - -6.34%
+     - 197.63
+     - -6.60%
      - 209.28
      - -1.10%
    * - ff fall
      - pin delay
      - 68.75
-     - 68.53
-     - -0.32%
+     - 68.62
+     - -0.19%
      - 67.61
      - -1.66%
    * - ff fall
      - pin slew
      - 29.69
-     - 104.15
-     - +250.79%
+     - 103.21
+     - +247.61%
      - 29.95
      - +0.88%
    * - ff fall
      - middle delay
      - 146.90
-     - 174.44
-     - +18.74%
+     - 174.52
+     - +18.80%
      - 146.45
      - -0.31%
    * - ff fall
      - middle slew
      - 183.24
-     - 188.29
-     - +2.76%
+     - 187.77
+     - +2.47%
      - 180.38
      - -1.56%
    * - ff fall
      - far delay
      - 187.15
-     - 211.93
-     - +13.24%
+     - 212.01
+     - +13.29%
      - 186.71
      - -0.23%
    * - ff fall
      - far slew
      - 199.95
-     - 193.11
-     - -3.42%
+     - 192.60
+     - -3.68%
      - 194.37
      - -2.79%

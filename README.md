@@ -65,7 +65,7 @@ The figures below come from `signoff run signoff/gupi.toml` on the committed lib
 | ss | 2.75% | all |
 | ff | 3.91% | all |
 
-On the long test net, sg13g2_buf_8 driving 2 mm of minimum-width Metal1 into two receivers, the current-source driver puts every delay and slew at the pin and the sinks within these errors of ngspice at a 73 ps input (tests/cases/nets/stage_against_ngspice.sh, doc/driver.rst). The Thevenin driver of the same net misses the sink slews at ss by 9% to 26%.
+On the long test net, sg13g2_buf_8 driving 2 mm of minimum-width Metal1 into two receivers, the current-source driver puts every delay and slew at the pin and the sinks within these errors of ngspice at a 73 ps input (tests/cases/nets/stage_against_ngspice.sh, doc/driver.rst). The Thevenin driver of the same net misses the sink slews at ss by 8.6% to 25.5%.
 
 | Corner | Worst delay error | Worst slew error | Far-end slew error, rise and fall |
 |---|---|---|---|

@@ -21,13 +21,8 @@ slew_ns=0.073
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
-# Read a field of the corner table
-corner_field() {
-    awk -v corner="$1" -v column="$2" '
-        /^#/ || NF == 0 { next }
-        !header { for (i = 1; i <= NF; i++) index_of[$i] = i; header = 1; next }
-        $1 == corner { print $(index_of[column]) }' corners/corners.table
-}
+# Read the corner table
+source "$here/../corner_table.sh"
 
 # Read a value that gupi header prints
 header_field() {

@@ -16,13 +16,8 @@ out=$(cd "$out" && pwd)
 echo "== ladder"
 tclsh "$here/make_ladder.tcl" "$out"
 
-# Read a field of the corner table
-corner_field() {
-    awk -v corner="$1" -v column="$2" '
-        /^#/ || NF == 0 { next }
-        !header { for (i = 1; i <= NF; i++) index_of[$i] = i; header = 1; next }
-        $1 == corner { print $(index_of[column]) }' corners/corners.table
-}
+# Read the corner table
+source "$here/../../corner_table.sh"
 
 # Read a value that gupi header prints
 header_field() {

@@ -227,7 +227,9 @@ sg13g2_buf_8 holds every figure at every corner. sg13g2_nand3b_1 misses at the s
 The long net against ngspice
 ----------------------------
 
-tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps and sets ``gupi stage`` beside it. The table is its output at the commit that adds this page. The current-source driver holds all 24 figures, the worst being the far-end falling slew at ff, 2.79% low. The Thevenin driver misses every pin slew by 59% to 248% and the sink slews at ss by 8.6% to 25.5%.
+tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on the long net's ladder with its receivers' transistor netlists at an input transition of 73 ps. It sets ``gupi stage`` beside it, and OpenSTA's three delay calculators on the same SPEF and gupi's libraries (tests/cases/nets/opensta_long.tcl). The script fails when a current-source figure misses, and the other columns are findings. The table is its output at the commit that adds OpenSTA to it.
+
+The current-source driver holds all 24 figures, the worst being the far-end falling slew at ff, 2.79% low. No other method holds the sink slews. The Thevenin driver misses every pin slew by 59% to 248% and the sink slews at ss by 8.6% to 25.5%. OpenSTA's dmp_ceff_elmore misses the far-end slew by 7.1% to 18.8%, and arnoldi by 10.6% to 20.8% at ss, while arnoldi holds it at ff (2.1% and 4.3%). dmp_ceff_two_pole reports no wire slew at all on this net, so its sink slews equal the pin's, as the second review case found on its own ladder.
 
 .. list-table::
    :header-rows: 1
@@ -235,178 +237,203 @@ tests/cases/nets/stage_against_ngspice.sh simulates the kit's sg13g2_buf_8 on th
    * - Corner and edge
      - Figure
      - ngspice (ps)
-     - Current source (ps)
-     - Current source error
-     - Thevenin (ps)
-     - Thevenin error
+     - Current source (ps, error)
+     - Thevenin (ps, error)
+     - dmp_ceff_elmore (ps, error)
+     - dmp_ceff_two_pole (ps, error)
+     - arnoldi (ps, error)
    * - ss rise
      - pin delay
      - 137.91
-     - 136.89
-     - -0.74%
-     - 135.45
-     - -1.78%
+     - 136.89 (-0.74%)
+     - 135.45 (-1.78%)
+     - 144.70 (+4.92%)
+     - 144.70 (+4.92%)
+     - 140.61 (+1.96%)
    * - ss rise
      - pin slew
      - 152.47
-     - 153.31
-     - +0.55%
-     - 241.92
-     - +58.66%
+     - 153.31 (+0.55%)
+     - 241.92 (+58.66%)
+     - 136.22 (-10.66%)
+     - 136.22 (-10.66%)
+     - 192.10 (+25.99%)
    * - ss rise
      - middle delay
      - 241.47
-     - 241.07
-     - -0.17%
-     - 239.71
-     - -0.73%
+     - 241.07 (-0.17%)
+     - 239.71 (-0.73%)
+     - 240.36 (-0.46%)
+     - 144.70 (-40.08%)
+     - 250.72 (+3.83%)
    * - ss rise
      - middle slew
      - 257.16
-     - 256.41
-     - -0.29%
-     - 286.87
-     - +11.55%
+     - 256.41 (-0.29%)
+     - 286.87 (+11.55%)
+     - 239.17 (-7.00%)
+     - 136.22 (-47.03%)
+     - 290.14 (+12.82%)
    * - ss rise
      - far delay
      - 278.77
-     - 278.43
-     - -0.12%
-     - 276.39
-     - -0.85%
+     - 278.43 (-0.12%)
+     - 276.39 (-0.85%)
+     - 272.06 (-2.41%)
+     - 144.70 (-48.09%)
+     - 289.71 (+3.93%)
    * - ss rise
      - far slew
      - 266.99
-     - 265.26
-     - -0.65%
-     - 289.91
-     - +8.58%
+     - 265.26 (-0.65%)
+     - 289.91 (+8.58%)
+     - 286.00 (+7.12%)
+     - 136.22 (-48.98%)
+     - 295.30 (+10.60%)
    * - ss fall
      - pin delay
      - 143.73
-     - 142.10
-     - -1.13%
-     - 140.32
-     - -2.37%
+     - 142.10 (-1.13%)
+     - 140.32 (-2.37%)
+     - 147.33 (+2.51%)
+     - 147.33 (+2.51%)
+     - 145.38 (+1.15%)
    * - ss fall
      - pin slew
      - 108.32
-     - 109.84
-     - +1.40%
-     - 224.76
-     - +107.49%
+     - 109.84 (+1.40%)
+     - 224.76 (+107.49%)
+     - 108.72 (+0.37%)
+     - 108.72 (+0.37%)
+     - 164.75 (+52.09%)
    * - ss fall
      - middle delay
      - 235.92
-     - 235.46
-     - -0.20%
-     - 244.58
-     - +3.67%
+     - 235.46 (-0.20%)
+     - 244.58 (+3.67%)
+     - 241.48 (+2.35%)
+     - 147.33 (-37.55%)
+     - 251.22 (+6.48%)
    * - ss fall
      - middle slew
      - 217.15
-     - 217.06
-     - -0.04%
-     - 272.56
-     - +25.52%
+     - 217.06 (-0.04%)
+     - 272.56 (+25.52%)
+     - 223.98 (+3.15%)
+     - 108.72 (-49.93%)
+     - 271.25 (+24.92%)
    * - ss fall
      - far delay
      - 273.01
-     - 272.59
-     - -0.15%
-     - 281.25
-     - +3.02%
+     - 272.59 (-0.15%)
+     - 281.25 (+3.02%)
+     - 272.54 (-0.17%)
+     - 147.33 (-46.03%)
+     - 290.37 (+6.36%)
    * - ss fall
      - far slew
      - 229.08
-     - 226.71
-     - -1.03%
-     - 275.76
-     - +20.38%
+     - 226.71 (-1.03%)
+     - 275.76 (+20.38%)
+     - 272.21 (+18.83%)
+     - 108.72 (-52.54%)
+     - 276.78 (+20.82%)
    * - ff rise
      - pin delay
      - 65.83
-     - 64.85
-     - -1.49%
-     - 65.87
-     - +0.06%
+     - 64.85 (-1.49%)
+     - 65.87 (+0.06%)
+     - 68.08 (+3.42%)
+     - 68.08 (+3.42%)
+     - 67.17 (+2.04%)
    * - ff rise
      - pin slew
      - 39.50
-     - 39.60
-     - +0.28%
-     - 112.32
-     - +184.38%
+     - 39.60 (+0.28%)
+     - 112.32 (+184.38%)
+     - 26.78 (-32.19%)
+     - 26.78 (-32.19%)
+     - 52.32 (+32.47%)
    * - ff rise
      - middle delay
      - 150.50
-     - 150.03
-     - -0.31%
-     - 171.77
-     - +14.13%
+     - 150.03 (-0.31%)
+     - 171.77 (+14.13%)
+     - 155.66 (+3.43%)
+     - 68.08 (-54.77%)
+     - 158.06 (+5.02%)
    * - ff rise
      - middle slew
      - 197.38
-     - 195.78
-     - -0.81%
-     - 192.93
-     - -2.26%
+     - 195.78 (-0.81%)
+     - 192.93 (-2.26%)
+     - 183.34 (-7.12%)
+     - 26.78 (-86.43%)
+     - 209.01 (+5.89%)
    * - ff rise
      - far delay
      - 190.72
-     - 190.26
-     - -0.24%
-     - 209.26
-     - +9.72%
+     - 190.26 (-0.24%)
+     - 209.26 (+9.72%)
+     - 184.83 (-3.09%)
+     - 68.08 (-64.30%)
+     - 198.93 (+4.31%)
    * - ff rise
      - far slew
      - 211.60
-     - 209.28
-     - -1.10%
-     - 197.63
-     - -6.60%
+     - 209.28 (-1.10%)
+     - 197.63 (-6.60%)
+     - 234.96 (+11.04%)
+     - 26.78 (-87.34%)
+     - 216.06 (+2.11%)
    * - ff fall
      - pin delay
      - 68.75
-     - 67.61
-     - -1.66%
-     - 68.62
-     - -0.19%
+     - 67.61 (-1.66%)
+     - 68.62 (-0.19%)
+     - 70.64 (+2.75%)
+     - 70.64 (+2.75%)
+     - 69.73 (+1.42%)
    * - ff fall
      - pin slew
      - 29.69
-     - 29.95
-     - +0.88%
-     - 103.21
-     - +247.61%
+     - 29.95 (+0.88%)
+     - 103.21 (+247.61%)
+     - 23.37 (-21.29%)
+     - 23.37 (-21.29%)
+     - 40.59 (+36.71%)
    * - ff fall
      - middle delay
      - 146.90
-     - 146.45
-     - -0.31%
-     - 174.52
-     - +18.80%
+     - 146.45 (-0.31%)
+     - 174.52 (+18.80%)
+     - 156.18 (+6.32%)
+     - 70.64 (-51.91%)
+     - 157.52 (+7.23%)
    * - ff fall
      - middle slew
      - 183.24
-     - 180.38
-     - -1.56%
-     - 187.77
-     - +2.47%
+     - 180.38 (-1.56%)
+     - 187.77 (+2.47%)
+     - 177.52 (-3.12%)
+     - 23.37 (-87.25%)
+     - 201.06 (+9.73%)
    * - ff fall
      - far delay
      - 187.15
-     - 186.71
-     - -0.23%
-     - 212.01
-     - +13.29%
+     - 186.71 (-0.23%)
+     - 212.01 (+13.29%)
+     - 184.89 (-1.20%)
+     - 70.64 (-62.25%)
+     - 198.51 (+6.07%)
    * - ff fall
      - far slew
      - 199.95
-     - 194.37
-     - -2.79%
-     - 192.60
-     - -3.68%
+     - 194.37 (-2.79%)
+     - 192.60 (-3.68%)
+     - 229.28 (+14.67%)
+     - 23.37 (-88.31%)
+     - 208.52 (+4.29%)
 
 Held-output deck and tables
 ---------------------------

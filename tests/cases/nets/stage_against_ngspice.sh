@@ -99,6 +99,17 @@ for corner in ss ff; do
     done
 done
 
+for corner in ss ff; do
+    echo "== OpenSTA $corner"
+    CASE_SLEW_NS=$slew_ns CASE_LIBRARY=build/lib/gupi_$corner.lib CASE_SPEF="$out/long/long.spef" \
+        sta -no_init -no_splash -exit "$here/opensta_long.tcl" > "$out/opensta_$corner.txt" 2>&1
+    if grep -q -i -E "^(error|warning)" "$out/opensta_$corner.txt"; then
+        cat "$out/opensta_$corner.txt"
+        echo "FAIL OpenSTA on the long net at $corner"
+        exit 1
+    fi
+done
+
 echo "== long at ${slew_ns} ns, gupi against ngspice, bound 5% or 2 ps"
 status=0
 for corner in ss ff; do
@@ -106,6 +117,7 @@ for corner in ss ff; do
         awk -v corner=$corner -v edge=$edge -v derate="$(cat "$out/derate_$corner")" '
             FILENAME ~ /ngspice_/ && $2 == "=" { spice[$1] = $3; next }
             FILENAME ~ /stage_/ && $2 == "=" { gupi[$1] = $3 }
+            FILENAME ~ /opensta_/ && $2 == "=" { gupi[$1] = $3 * 1e12 }
             END {
                 split("pin middle far", nodes, " ")
                 gupi_name["middle"] = "sink_u_sink_1:A_"
@@ -124,9 +136,11 @@ for corner in ss ff; do
                         reference = spice[key] * 1e12
                         if (figure == "slew") reference /= derate
                         bound = reference * 0.05 > 2 ? reference * 0.05 : 2
-                        for (m = 1; m <= 2; m++) {
-                            model = m == 1 ? "csm" : "thevenin"
-                            name = (m == 1 ? "csm_" : "") gupi_name[nodes[n]] figure "_ps"
+                        split("csm thevenin dmp_ceff_elmore dmp_ceff_two_pole arnoldi", models, " ")
+                        for (m = 1; m <= 5; m++) {
+                            model = models[m]
+                            if (m <= 2) name = (m == 1 ? "csm_" : "") gupi_name[nodes[n]] figure "_ps"
+                            else name = model "_" nodes[n] "_" edge "_" figure
                             if (!(name in gupi)) {
                                 printf "%s %s %s %s MISS: no gupi figure %s\n", corner, edge, key, model, name
                                 status = 1
@@ -135,13 +149,13 @@ for corner in ss ff; do
                             error = gupi[name] - reference
                             verdict = (error > bound || -error > bound) ? "MISS" : "pass"
                             if (verdict == "MISS" && m == 1) status = 1
-                            printf "%-3s %-5s %-13s %-9s %10.2f %10.2f %+9.2f %+8.2f%% %s\n", corner, edge,
+                            printf "%-3s %-5s %-13s %-17s %10.2f %10.2f %+9.2f %+8.2f%% %s\n", corner, edge,
                                 nodes[n] "_" figure, model, reference, gupi[name], error, 100 * error / reference, verdict
                         }
                     }
                 }
                 exit status
-            }' "$out/ngspice_$corner.txt" "$out/stage_${corner}_$edge.txt" || status=1
+            }' "$out/ngspice_$corner.txt" "$out/stage_${corner}_$edge.txt" "$out/opensta_$corner.txt" || status=1
     done
 done | tee "$out/report.txt"
 if grep -q "MISS" "$out/report.txt" && grep "MISS" "$out/report.txt" | grep -q " csm "; then

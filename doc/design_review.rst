@@ -19,7 +19,7 @@ First review
      - sg13g2_buf_8 drives 2 mm of minimum-width Metal1 at ss or ff. A plain ramp at Ceff through one Elmore pole puts the sink 14% to 18% early and its slew 42% low. With the pi model's capacitances swapped the error falls to 3%, so that fault would pass.
      - high
      - The Thevenin driver drives the pi model for the pin waveform, and each sink is that waveform through its Elmore pole. The pi swap is caught at the driver pin, on a net where the clean item passes.
-     - Not built yet. The stage proof, the model playback and the pi swap fault stand on the pending list.
+     - ``gupi playback`` plays the pi model back at the driver pin in CI, and the pi swap fault is caught on the long net's pin delay at ss. ``gupi driver-check`` holds the current-source driver's sinks on the long net within 3.3% at every corner. The stage proof of the other cells stands on the pending list.
    * - 2
      - A six-stage path of inverting gates that carries the larger of rise and fall slew on both edges comes out about 10% slow.
      - high
@@ -44,7 +44,7 @@ First review
      - A slew axis that stops at 2.51 ns misses a221oi_1 at ss, whose output reaches 5.77 ns.
      - medium
      - The slew axis of each cell and corner runs to the largest output slew that a probe run measures at the cell's maximum capacitance.
-     - ``gupi grid`` runs that probe and records the figure in each grid file. The out-of-grid count of the net report is not built yet.
+     - ``gupi grid`` runs that probe and records the figure in each grid file. ``gupi stage`` and the net report count every table lookup beyond the grid.
    * - 7
      - Without xnor2_1 at ss the derived inverter is gone and ABC fails.
      - medium
@@ -64,7 +64,7 @@ First review
      - Each planted fault would build the project from scratch twice.
      - medium
      - A fault builds only the ``gupi`` target with ccache in a fresh folder, and never re-characterises.
-     - The faults R = W/L and the dropped fringe factor run tests/faults/build_gupi.sh and the wire hand check. Their whole ``signoff`` faults check took 10 s in CI on a clean clone with eight cores. The pi swap fault is added with the playback.
+     - The three faults (R = W/L, the dropped fringe factor and the pi swap) build only ``gupi`` with tests/faults/build_gupi.sh and run a committed check. The whole ``signoff`` faults check took 48 s on a clean clone with eight cores and 96 s with two.
    * - 11
      - Six issues held several times their size.
      - high
@@ -87,12 +87,12 @@ Second review
      - The plan lets a class of arcs take twice the 5% bound with a measured reason. A sink slew that misses by 9% would then ship with no list entry.
      - high
      - No bound is widened. Every arc, stage and driver pin figure is held to 5% or 2 ps, the larger. A cell, arc or corner that misses is left out of the written library and listed by name with its measured error.
-     - signoff/gupi.toml sets no ``wider`` key, so ``signoff`` judges every arc at the specification's bound. The own stage and playback checks are not built yet and will use the same bound.
+     - signoff/gupi.toml sets no ``wider`` key, so ``signoff`` judges every arc at the specification's bound. The playback and the driver check use the same bound and list each miss by net and corner with its measured error.
    * - S2
      - The only sink slew method likely to meet the bound, the current-source driver, is in no step or budget. The Thevenin driver with one or two moments misses by 13% or more.
      - high
      - The current-source driver is planned from the start. The characteriser will measure held-output current tables with a fitted output network under build/, the driver will drive the net's whole RC tree with them, and the buf_8 net at ss and ff is proved before more cells are characterised. The committed Liberty stays NLDM only.
-     - The case holds. CI runs tests/cases/second_review/buf8_metal1_2mm/run.sh, which simulates the transistor driver on a 50-segment ladder of 2 mm of Metal1 (1375 ohm, 137.6 fF from the kit's ITF and tech LEF) in ngspice at ss and ff with a 73 ps input, and times the same net in OpenSTA with gupi's libraries. In the run at the commit that adds it, dmp_ceff_elmore misses the far-end slew by 9% to 24% and arnoldi by 9% to 24%, while both hold the far-end delay within 4.1%. dmp_ceff_two_pole reports no wire delay on this net, which is not understood yet. The current-source driver is not built yet and stands on the pending list, and its CI time is still to be measured.
+     - The case holds. CI runs tests/cases/second_review/buf8_metal1_2mm/run.sh, which simulates the transistor driver on a 50-segment ladder of 2 mm of Metal1 (1375 ohm, 137.6 fF from the kit's ITF and tech LEF) in ngspice at ss and ff with a 73 ps input, and times the same net in OpenSTA with gupi's libraries. In the run at the commit that adds it, dmp_ceff_elmore misses the far-end slew by 9% to 24% and arnoldi by 9% to 24%, while both hold the far-end delay within 4.1%. dmp_ceff_two_pole reports no wire delay on this net, which is not understood yet. The current-source driver is built, and on the project's own long net it holds all 24 figures at ss and ff within 2.8% (doc/driver.rst). Its CI time is in the closing note of the issue that built it.
 
 Review of the reducer
 ---------------------

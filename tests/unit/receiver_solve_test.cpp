@@ -275,6 +275,42 @@ TEST(ReceiverSolve, ConservesTheChargeAtTheSink) {
     }
 }
 
+// A receiver whose charge per volt jumps from 2 fF to 200 fF at 0.6 V, behind a stiff source and a
+// coarse step, so that full chords swing the end voltage across the jump and back. The iteration
+// halves its share of each new chord, settles, and still conserves the charge.
+TEST(ReceiverSolve, SettlesAcrossAStepInTheChargePerVolt) {
+    RcNet net;
+    net.name = "jump";
+    pin(net, "d", true);
+    node(net, "u1:A", 2e-15);
+    resistor(net, "d", "u1:A", 100);
+    pin(net, "u1:A", false);
+    ReceiverLoad load;
+    load.sink = 0;
+    load.pin_capacitance = 2e-15;
+    for (int k = 0; k <= 4; ++k) {
+        double voltage = vdd * k / 4;
+        load.voltages.push_back(voltage);
+        load.charges.push_back(k <= 2 ? 2e-15 * voltage : 2e-15 * 0.6 + 200e-15 * (voltage - 0.6));
+    }
+    TreeSolveOptions options = options_of(5 * pico, 400 * pico);
+    for (bool rising : {true, false}) {
+        TreeWaveforms waveforms =
+            solve_tree(net, ramp_source(10 * pico, 100, rising), {}, vdd, rising, options, {load});
+        double delivered = 0;
+        for (std::size_t n = 1; n < waveforms.times.size(); ++n) {
+            double before = (waveforms.pin[n - 1] - waveforms.sinks[0][n - 1]) / 100;
+            double after = (waveforms.pin[n] - waveforms.sinks[0][n]) / 100;
+            delivered += 0.5 * (before + after) * (waveforms.times[n] - waveforms.times[n - 1]);
+        }
+        double held = charge_of(load, waveforms.sinks[0].back()) - charge_of(load, waveforms.sinks[0].front());
+        std::cout << (rising ? "rise" : "fall") << ": hardest step " << waveforms.most_chord_iterations
+                  << " solves, delivered " << delivered / femto << " fC, held " << held / femto << " fC\n";
+        EXPECT_GT(waveforms.most_chord_iterations, 2);
+        EXPECT_NEAR(delivered, held, 1e-6 * std::fabs(held));
+    }
+}
+
 TEST(ReceiverSolve, RefusesReceiversItCannotRead) {
     RcNet net = small_tree();
     TreeSolveOptions options = options_of(1 * pico, 100 * pico);

@@ -411,12 +411,12 @@ std::vector<CapacitorRun> capacitor_runs(const CellCorner& shared, const std::st
     return runs;
 }
 
-// The gate holds the driver to transistor receivers, so every sink must carry its charge table
+// The gate holds the driver to transistor receivers, so every cell sink must carry its charge table
 void require_receivers(const reduce::SinkReceivers& receivers, const wire::RcNet& net, const std::string& directory,
                        const std::string& corner) {
     std::vector<const wire::RcPin*> sinks = net.sinks();
     for (std::size_t k = 0; k < sinks.size(); ++k)
-        if (k >= receivers.tables.size() || !receivers.tables[k])
+        if (!sinks[k]->cell.empty() && (k >= receivers.tables.size() || !receivers.tables[k]))
             throw Error(directory + "/" + corner + ": no receiver charge table for " + sinks[k]->name + " (" +
                         sinks[k]->cell + " " + sinks[k]->pin + "); make it with gupi receiver --cell " +
                         sinks[k]->cell + " --corner " + corner + " (make driver)");

@@ -16,7 +16,7 @@ EXAMPLE_OUT := build/example
 EXAMPLE_SLEW ?= 0.1
 
 .PHONY: all build tech wire-table field-solver playback driver driver-check sdf test grid lib charz merge mapping \
-        midpoints signoff check clean example-flow example-tables example-extract example-report example-misses example-sdf example-sdf-openrcx \
+        midpoints bound-check signoff check clean example-flow example-tables example-extract example-report example-misses example-sdf example-sdf-openrcx \
         example-summary bench
 
 # Run the main job: merge the committed libraries, measure the driver and receiver tables, and
@@ -89,6 +89,19 @@ midpoints: build
 	for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  $(GUPI) midpoints --cell $$cell --corner $$corner $(SIM) 2>/dev/null || exit 1; \
 	done; done
+
+# Simulate every side state of every pin at every grid point and grid cell centre against the arcs
+# without when of the committed libraries (outside CI, apart from the CI sample)
+bound-check: build
+	@mkdir -p build/bound_check
+	failed=; for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  echo "== bound check of $$cell at $$corner"; \
+	  $(GUPI) bound-check --cell $$cell --corner $$corner $(SIM) > build/bound_check/$${cell}_$$corner.txt \
+	    2> build/bound_check/$${cell}_$$corner.err; status=$$?; \
+	  cat build/bound_check/$${cell}_$$corner.txt; \
+	  test $$status -eq 0 || failed="$$failed $$cell/$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "bound check misses:$$failed"; exit 1; fi
 
 # Hold the pi model, Ceff and Thevenin driver of every test net to its ladder in ngspice
 playback: build

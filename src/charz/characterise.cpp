@@ -662,4 +662,93 @@ std::vector<MidpointError> worst_by_table(const std::vector<MidpointError>& rows
     return worst;
 }
 
+double share_over_table(double table_value, double simulated) {
+    double allowed = std::max(0.05 * std::fabs(simulated), 2e-12);
+    return (simulated - table_value) / allowed;
+}
+
+namespace {
+
+// Hold one library axis to the grid's, to the digits the library carries.
+void check_axis(const std::vector<double>& library, const std::vector<double>& grid, const std::string& what) {
+    bool same = library.size() == grid.size();
+    for (std::size_t k = 0; same && k < grid.size(); ++k)
+        same = std::fabs(library[k] - grid[k]) <= 1e-5 * std::fabs(grid[k]);
+    if (!same) throw Error(what + " is not the recorded grid's");
+}
+
+}  // namespace
+
+std::vector<BoundPoint> bound_scan(const Setup& setup, const Grid& grid, const liberty::StageLibrary& library,
+                                   const std::vector<std::string>& pins) {
+    // Grid points and the centre of every grid cell
+    std::vector<std::pair<size_t, size_t>> grid_points;
+    for (size_t i = 0; i < grid.slews.size(); ++i)
+        for (size_t j = 0; j < grid.loads.size(); ++j) grid_points.push_back({i, j});
+    Grid centres;
+    for (size_t i = 0; i + 1 < grid.slews.size(); ++i) centres.slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
+    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) centres.loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
+    std::vector<std::pair<size_t, size_t>> centre_points;
+    for (size_t i = 0; i < centres.slews.size(); ++i)
+        for (size_t j = 0; j < centres.loads.size(); ++j) centre_points.push_back({i, j});
+
+    std::vector<BoundPoint> rows;
+    for (const std::string& pin : pins) {
+        const auto arcs = find_arcs(setup.cell);
+        auto found = std::find_if(arcs.begin(), arcs.end(), [&](const Arc& arc) { return arc.pin == pin; });
+        if (found == arcs.end()) throw Error(setup.cell.name + " has no input " + pin);
+
+        // Read the arc without when, both output edges
+        std::map<bool, liberty::StageArc> tables;
+        for (bool rise : {true, false}) {
+            liberty::StageArc arc = liberty::read_arc(library, setup.cell.name, pin, setup.cell.output, rise);
+            std::string what = library.file + ": " + pin + "->" + setup.cell.output + (rise ? " rise" : " fall");
+            for (const liberty::Table* table : {&arc.delay, &arc.slew}) {
+                check_axis(table->index_1, grid.slews, what + " slew index");
+                check_axis(table->index_2, grid.loads, what + " load index");
+            }
+            tables.emplace(rise, arc);
+        }
+
+        for (const PinState& state : found->states) {
+            Arc unate = arc_in_state(setup.cell, *found, state);
+            std::string state_name = state.empty() ? "none" : state_text(state);
+            for (bool input_rise : {true, false}) {
+                bool rise = output_rises(unate, input_rise);
+                const liberty::StageArc& arc = tables.at(rise);
+                std::string name = pin + "->" + setup.cell.output;
+                for (bool on_grid : {true, false}) {
+                    const Grid& points = on_grid ? grid : centres;
+                    const auto& indices = on_grid ? grid_points : centre_points;
+                    auto values = sweep_delays(setup, unate, state, input_rise, points, indices, grid.largest_output_slew);
+                    for (const auto& [i, j] : indices) {
+                        double x = points.slews[i], y = points.loads[j];
+                        for (bool delay : {true, false}) {
+                            double simulated = values.at((delay ? "delay_" : "slew_") + point_id(i, j));
+                            double table = liberty::lookup(delay ? arc.delay : arc.slew, x, y).value;
+                            std::string figure = delay ? (rise ? " cell_rise" : " cell_fall")
+                                                       : (rise ? " rise_transition" : " fall_transition");
+                            rows.push_back({name + figure, state_name, x, y, table, simulated,
+                                            share_over_table(table, simulated)});
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return rows;
+}
+
+std::vector<BoundPoint> worst_by_state(const std::vector<BoundPoint>& rows) {
+    std::vector<BoundPoint> worst;
+    for (const auto& row : rows) {
+        auto found = std::find_if(worst.begin(), worst.end(), [&](const BoundPoint& kept) {
+            return kept.table == row.table && kept.state == row.state;
+        });
+        if (found == worst.end()) worst.push_back(row);
+        else if (row.share_of_bound > found->share_of_bound) *found = row;
+    }
+    return worst;
+}
+
 }  // namespace gupi::charz

@@ -8,6 +8,7 @@
 #include "charz/window.h"
 #include "liberty/header.h"
 #include "liberty/model.h"
+#include "liberty/stage_library.h"
 #include "spice/runner.h"
 
 #include <functional>
@@ -135,5 +136,32 @@ std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, c
 
 // The worst row of each table, by share of the bound.
 std::vector<MidpointError> worst_by_table(const std::vector<MidpointError>& rows);
+
+}  // namespace gupi::charz
+
+namespace gupi::charz {
+
+// One point of a pin's arc without when against a run in one side state that sensitises the pin.
+struct BoundPoint {
+    std::string table;      // such as "A0->X rise_transition"
+    std::string state;      // such as "A1=1 S=0", or "none"
+    double slew = 0, load = 0;
+    double table_value = 0, simulated = 0;
+    double share_of_bound = 0;   // run above the table, over the larger of 5% and 2 ps
+};
+
+// How far a run lies above the table, as a share of the arc bound: the excess over the larger of
+// 5% of the run and 2 ps. Above 1 the table does not bound the run; at or below 0 it lies above it.
+double share_over_table(double table_value, double simulated);
+
+// Simulate every side state that sensitises each pin of the list, both input edges, at every grid
+// point and at the centre of every grid cell, and compare each run with the arc without when in
+// the library at the output edge that the state gives. The library's indices must be the grid's.
+// A missing arc or table and a grid that differs are gupi::Errors.
+std::vector<BoundPoint> bound_scan(const Setup& setup, const Grid& grid, const liberty::StageLibrary& library,
+                                   const std::vector<std::string>& pins);
+
+// The worst row of each table and state, by share of the bound, in the order first seen.
+std::vector<BoundPoint> worst_by_state(const std::vector<BoundPoint>& rows);
 
 }  // namespace gupi::charz

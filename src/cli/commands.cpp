@@ -35,6 +35,10 @@ const std::vector<Command>& commands() {
         {"midpoints",
          "  midpoints --cell CELL --corner CORNER            simulate every grid cell's centre against the tables\n",
          true, run_midpoints},
+        {"bound-check",
+         "  bound-check --cell CELL --corner CORNER [--lib FILE] [--pins P,Q]\n"
+         "                                                  simulate every side state against the arcs without when\n",
+         true, run_bound_check},
         {"driver",
          "  driver --cell CELL --corner CORNER [--out DIR]  write the held-output current tables under DIR "
          "(build/driver)\n",

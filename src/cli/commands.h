@@ -47,6 +47,11 @@ int run_tie(const Arguments& arguments);
 // tables. Returns 1 when a table misses its bound.
 int run_midpoints(const Arguments& arguments);
 
+// gupi bound-check --cell CELL --corner CORNER [--lib FILE] [--pins P,Q]: simulate every side
+// state of each pin at every grid point and grid cell centre against the arc without when.
+// Returns 1 when a run lies above its table by more than the bound.
+int run_bound_check(const Arguments& arguments);
+
 // gupi driver --cell CELL --corner CORNER [--out DIR]: write the held-output current tables of
 // every arc and output edge of the cell as DIR/CORNER/CELL.FROM.TO.EDGE.current, each slew with
 // its output network fitted to lib/CORNER/CELL.lib, and the fits as DIR/CORNER/CELL.network.

@@ -111,6 +111,18 @@ TEST(GupiCommand, DriverCheckRunsWithoutWhenAndFailsWithoutItsPendingList) {
     }
 }
 
+TEST(GupiCommand, BoundCheckFailsOnAMissingOrGarbledLibrary) {
+    std::string root = std::string(" --root ") + GUPI_SOURCE_DIR;
+    std::string cell = " --cell sg13g2_mux2_1 --corner tt";
+    GupiRun missing = run_gupi("bound-check" + cell + root + " --lib /nonexistent/mux2.lib", true);
+    EXPECT_EQ(missing.status, 1) << missing.output;
+    EXPECT_NE(missing.output.find("/nonexistent/mux2.lib"), std::string::npos) << missing.output;
+    std::string garbled = std::string(GUPI_SOURCE_DIR) + "/tests/cases/liberty/header_garbled_value.lib";
+    GupiRun bad = run_gupi("bound-check" + cell + root + " --lib " + garbled, true);
+    EXPECT_EQ(bad.status, 1) << bad.output;
+    EXPECT_NE(bad.output.find("header_garbled_value.lib"), std::string::npos) << bad.output;
+}
+
 TEST(GupiCommand, UnknownCommandFails) {
     GupiRun run = run_gupi("bogus");
     EXPECT_EQ(run.status, 2);

@@ -28,12 +28,12 @@ First review
    * - 3
      - a221oi_1 C1 rising: the slowest side state is 22% to 25% slower than the state with the side inputs low.
      - medium
-     - The characteriser finds every sensitising side state, keeps the slowest on the grid's corners and centre, and records it in the characterisation report beside each library.
-     - The selection and its tie and order cases are unit tests. a221oi_1 is characterised at three corners, and lib/CORNER/sg13g2_a221oi_1.report gives every candidate state of each arc with its coarse delay sum and the state kept. ``signoff`` holds each delay to that of the slowest side state at every corner. The stage and path benches that hold the recorded state stand on the pending list.
+     - The characteriser runs every sensitising side state on the full grid, and the arc without ``when`` holds the largest delay and slew of them at every point. The characterisation report beside each library records every state and the slowest.
+     - The bound and its order cases are unit tests. a221oi_1 is characterised at three corners, and lib/CORNER/sg13g2_a221oi_1.report gives every candidate state of each arc with its delay sum over the grid and the state of the largest. ``gupi bound-check`` holds every state's run to the arc at every grid point and grid cell centre. ``signoff`` holds each delay to that of the slowest side state at every corner. The stage and path benches that hold the recorded state stand on the pending list.
    * - 4
      - Every side state at every grid point of all six cells at three corners does not fit the CI budget.
      - high
-     - Only the slowest side state runs on the full grid. CI characterises afresh and [[rebuilt]] holds the committed files to the new ones, while ``signoff`` re-simulates every corner.
+     - CI characterises one corner afresh and [[rebuilt]] holds the committed files to the new ones, while ``signoff`` re-simulates every corner. Every side state runs on the full grid, as the bound over the states needs them all.
      - CI characterises all six cells at ss from an empty cache, and a rebuilt check holds the committed ss files to them within 1% or 0.5 ps. ``signoff`` simulates the committed libraries of all three corners again. ``make lib`` characterises every corner outside CI. The step times are in the closing note of each issue.
    * - 5
      - The midpoint grid search costs 64 to 168 minutes, and a 1 ps trigger fires almost everywhere at ss.
@@ -178,3 +178,23 @@ These are findings 18 to 22 of the design review, on the receiver model, the ren
      - low
      - The load at which the tables are measured is stated and recorded, and the sink slews are iterated to 0.1% in at most 10 solves.
      - The characterisation report records the receiver's output load (open) with the definition. Unit tests hold the iteration to a case that settles at the 10th solve and one that does not. tests/cases/receiver/load_check.sh holds receiver_capacitance1 to a kit driver loaded with the real pin in CI.
+
+Found in use
+------------
+
+This case was found after the reviews, on the built libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover in this repository
+   * - 1
+     - sg13g2_mux2_1 A0 and A1 held one side state, so with the other data input high the output edge ran slower than rise_transition.
+     - high
+     - The arc without ``when`` bounds every sensitising state.
+     - ``gupi bound-check`` at every state, grid point and grid cell centre.

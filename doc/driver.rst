@@ -49,7 +49,7 @@ The driver check
 
 ``gupi driver-check`` holds the driver to ngspice of the kit's transistor netlists, at input slews between grid points, rise and fall. It drives ideal capacitors at the log midpoints between grid loads for every cell at all three corners. It drives the ladder of every test net with the receivers' transistor netlists, for every cell at ss and ff and for sg13g2_buf_8 on the long net at tt. Delay and slew at the pin and at every sink are held to 5% or 2 ps, the larger. A cell, net and corner with a miss is left out of the net report's current-source columns and stands on signoff/pending as ``project:csm_figures:CELL/NET/CORNER`` with its worst error, and the check fails when a row and a miss disagree. The net report also leaves the columns empty where a sink has no charge table.
 
-Each cell drives from one pin. sg13g2_buf_8 drives from A and sg13g2_nand3b_1 from B, as playback does. Every other cell drives from the pin of its slowest arc in the corner's library, the one whose unconditional cell_rise and cell_fall add up to the most over the grid. The report's candidate sums cannot rank the pins, since they cover the coarse points of one pin's states only. A pin whose sense depends on the side state drives from each of its when states in turn, with its side inputs held there and its own tables. ``--when COND`` keeps one when arc of each cell, and such a run judges no pending row that lacks a miss, as the other when arcs did not run.
+Each cell drives from one pin. sg13g2_buf_8 drives from A and sg13g2_nand3b_1 from B, as playback does. Every other cell drives from the pin of its slowest arc in the corner's library, the one whose unconditional cell_rise and cell_fall add up to the most over the grid. A pin whose sense depends on the side state drives from each of its when states in turn, with its side inputs held there and its own tables. ``--when COND`` keeps one when arc of each cell, and such a run judges no pending row that lacks a miss, as the other when arcs did not run.
 
 .. list-table::
    :header-rows: 1

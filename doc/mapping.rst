@@ -66,7 +66,7 @@ Each derived gate comes from the first cell present in the order below, so a cel
 
 A derived cell takes its timing from the written arcs of the cell that it uses. It copies the cell's area, the capacitances and max_transition of the input pins it uses, the output's max_capacitance and the four tables of each arc. Of an input pin's arcs it takes the one whose when holds with the ties, or else the arc without a when, and writes it without a when. The inverter from xnor2_1 thus takes the arc A -> Y when !B.
 
-The arcs of nand3b_1, o21ai_1 and a221oi_1 have no when. Each was characterised at the side state that the characterisation report names. For nand3b_1 and o21ai_1 that state is the one that the ties and the other gate input give. The arcs A1 and A2 of a221oi_1 were characterised with B1 high, while the NAND2 ties it low, so that gate's timing is the slowest sensitising state, not its own.
+The arcs of nand3b_1, o21ai_1 and a221oi_1 have no when. Each holds at every grid point the largest delay and slew over the side states that sensitise its pin. Each pin of nand3b_1 and A1 of o21ai_1 has one such state, the one that the ties and the other gate input give. B1 of o21ai_1 has three, and A1 and A2 of a221oi_1 have three each, so the NAND2 gates from them take a bound over all three states, not their own state's timing alone.
 
 Proof
 -----

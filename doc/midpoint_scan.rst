@@ -1,7 +1,7 @@
 Midpoint scan of the recorded grids
 ===================================
 
-``make midpoints`` simulates the centre of every cell of every delay and slew table, on the recorded grid in grids/ and the chosen side state of each arc, and compares it with bilinear interpolation of the tables. The figure below is the worst error of each cell and corner as a share of the arc bound, the larger of 5% and 2 ps. A share under 1 meets the bound.
+``make midpoints`` simulates the centre of every cell of every delay and slew table, on the recorded grid in grids/, each ``when`` arc in its own side state and each arc without ``when`` as the largest delay and slew over its side states, and compares it with bilinear interpolation of the tables. The figure below is the worst error of each cell and corner as a share of the arc bound, the larger of 5% and 2 ps. A share under 1 meets the bound.
 
 The grids are log spaced with 10 points on each axis, from 5 ps to the largest output slew at the cell's maximum capacitance, and from 0.5 fF to that capacitance. The figures come from ``make midpoints`` run on the grids and decks of the commit that adds this report.
 

@@ -39,7 +39,7 @@ You hold every delay and slew figure to 5% or 2 ps, the larger. This covers Libe
 Characteriser
 -------------
 
-Each input pin gets its arcs from the cell's function. Where every side state that sensitises the pin gives the same sense, one arc without ``when`` holds the slowest of those states, chosen on the grid's four corners and centre and then simulated on the full grid. Where the sense depends on the side state, as on both pins of sg13g2_xnor2_1 and on S of sg13g2_mux2_1, each state is its own arc with ``when`` and ``sdf_cond``, simulated on the full grid, and one non_unate arc without ``when`` holds, at every grid point and output edge, the delay and slew of the state whose delay there is the largest. The characterisation report lib/CORNER/CELL.report names the chosen state of every arc and lists the ``when`` arcs with their delay sums. Pin capacitance and the receiver model are measured in the arc's chosen state, or for a pin whose sense depends on the state, in the state of its slowest ``when`` arc.
+Each input pin gets its arcs from the cell's function. The characteriser simulates every side state that sensitises the pin on the full grid, and one arc without ``when`` holds, at every grid point and output edge, the largest delay and, apart from it, the largest slew of those states. A timer applies that arc in every such state, so no state's run may lie above it by more than the bound. Where every state gives the same sense, the arc keeps that sense. Where the sense depends on the side state, as on both pins of sg13g2_xnor2_1 and on S of sg13g2_mux2_1, each state is also its own arc with ``when`` and ``sdf_cond``, and the arc without ``when`` is non_unate. The characterisation report lib/CORNER/CELL.report lists every state of each pin with its delay sum over the grid and names the state of the largest sum. Pin capacitance, the receiver model and the driver tables of an arc without ``when`` are measured in that state.
 
 The grid of each cell and corner runs from 5 ps to the largest output slew that any arc and side state of the cell gives at the cell's maximum capacitance, and from 0.5 fF to that capacitance. ``make grid`` records it in grids/, outside CI.
 
@@ -64,9 +64,69 @@ What runs where
    * - Midpoint scan of every grid cell
      - none
      - ``make midpoints``
+   * - Bound check of every side state against the arcs without ``when``
+     - ``gupi bound-check`` of sg13g2_mux2_1 A0 and S at ss, and the planted bug of tests/faults/slew_of_slowest_state_test.sh
+     - every cell at tt, ss and ff with ``make bound-check``
    * - State check of the when arcs of sg13g2_xnor2_1 A and the widest-spread arc of sg13g2_a221oi_1
      - tests/cases/charz/state_check.sh at ss
      - the same script
+
+Bound check
+~~~~~~~~~~~
+
+A timer applies an arc without ``when`` in every side state that sensitises its pin. ``gupi bound-check --cell CELL --corner CORNER`` therefore runs every such state of every pin, both input edges, at every grid point and at the centre of every grid cell, with the characteriser's decks, and compares each run with the arc without ``when`` of lib/CORNER/CELL.lib at the output edge that the state gives. A run may lie above the table by at most 5% or 2 ps, the larger, and any amount below it. The command prints the worst point of every table and state and fails on a miss. It refuses a library whose indices are not the recorded grid's.
+
+The table gives the worst share of the bound of each cell and corner from ``make bound-check`` at the commit that makes the arcs without ``when`` bound every side state, the points a corner, and the table where the worst lies. A share of 1 meets the bound, and no point of any cell or corner missed. Every worst point is the centre of a grid cell in the last slew interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points
+     - tt
+     - ss
+     - ff
+     - Worst table
+   * - sg13g2_buf_8
+     - 724
+     - 0.34
+     - 0.38
+     - 0.30
+     - A to X cell_fall
+   * - sg13g2_nand3b_1
+     - 2172
+     - 0.67
+     - 0.72
+     - 0.64
+     - B to Y cell_rise
+   * - sg13g2_xnor2_1
+     - 2896
+     - 0.59
+     - 0.65
+     - 0.51
+     - B to Y cell_rise, A low
+   * - sg13g2_mux2_1
+     - 4344
+     - 0.30
+     - 0.36
+     - 0.24
+     - A0 or A1 to X rise_transition with the other data input high, A0 to X cell_rise at ff
+   * - sg13g2_a221oi_1
+     - 15204
+     - 0.72
+     - 0.77
+     - 0.68
+     - C1 to Y cell_fall, A1 and B1 high
+   * - sg13g2_o21ai_1
+     - 3620
+     - 0.67
+     - 0.72
+     - 0.62
+     - B1 to Y cell_rise, A1 high, A2 to Y cell_fall at ff
+
+The libraries before that commit, in which an arc without ``when`` held the side state of the largest delay sum on the grid's corners and centre and a non_unate arc took each point's slew from the state of the largest delay there, missed on sg13g2_mux2_1 at 303 of 4344 points at tt, 290 at ss and 292 at ff. With A1 high, the output of A0 rose with a slew up to 5.6 times the bound above rise_transition.
+
+tests/faults/slew_of_slowest_state_test.sh plants the second of those two rules in a copy of the sources, characterises sg13g2_mux2_1 at ss with it from the cache, and requires the bound check of A0 to miss on rise_transition in the state A1=1 S=0 while the committed library passes. In its run at the same commit the planted library missed at 168 of 1448 points, worst 5.92 times the bound.
 
 State check
 ~~~~~~~~~~~

@@ -210,27 +210,24 @@ liberty::Timing simulate_timing(const Setup& setup, const Grid& grid, const Arc&
 
 }  // namespace
 
-liberty::Timing slowest_timing(const std::vector<liberty::Timing>& conditional) {
-    if (conditional.empty()) throw Error("no when arcs to take the slowest of");
-    liberty::Timing worst = conditional.front();
+liberty::Timing worst_timing(const std::vector<liberty::Timing>& states) {
+    if (states.empty()) throw Error("no side states to take the worst of");
+    liberty::Timing worst = states.front();
     worst.when.clear();
     worst.sdf_cond.clear();
-    worst.timing_sense = sense_name(Sense::non_unate);
-    for (const auto& timing : conditional) {
+    for (const auto& timing : states) {
         if (timing.related_pin != worst.related_pin)
-            throw Error("when arcs of pins " + worst.related_pin + " and " + timing.related_pin);
-        for (auto [delay, slew, kept_delay, kept_slew] :
-             {std::tuple{&timing.cell_rise, &timing.rise_transition, &worst.cell_rise, &worst.rise_transition},
-              std::tuple{&timing.cell_fall, &timing.fall_transition, &worst.cell_fall, &worst.fall_transition}}) {
-            if (delay->index_1 != kept_delay->index_1 || delay->index_2 != kept_delay->index_2 ||
-                slew->index_1 != kept_slew->index_1 || slew->index_2 != kept_slew->index_2 ||
-                delay->values.size() != kept_delay->values.size() || slew->values.size() != kept_slew->values.size())
-                throw Error("when arcs of pin " + timing.related_pin + " lie on different grids");
-            for (std::size_t k = 0; k < delay->values.size(); ++k)
-                if (delay->values[k] > kept_delay->values[k]) {
-                    kept_delay->values[k] = delay->values[k];
-                    kept_slew->values[k] = slew->values[k];
-                }
+            throw Error("side states of pins " + worst.related_pin + " and " + timing.related_pin);
+        if (timing.timing_sense != worst.timing_sense) worst.timing_sense = sense_name(Sense::non_unate);
+        for (auto [table, kept] : {std::pair{&timing.cell_rise, &worst.cell_rise},
+                                   std::pair{&timing.rise_transition, &worst.rise_transition},
+                                   std::pair{&timing.cell_fall, &worst.cell_fall},
+                                   std::pair{&timing.fall_transition, &worst.fall_transition}}) {
+            if (table->index_1 != kept->index_1 || table->index_2 != kept->index_2 ||
+                table->values.size() != kept->values.size())
+                throw Error("side states of pin " + timing.related_pin + " lie on different grids");
+            for (std::size_t k = 0; k < table->values.size(); ++k)
+                kept->values[k] = std::max(kept->values[k], table->values[k]);
         }
     }
     return worst;
@@ -395,55 +392,32 @@ CellResult characterise(const Setup& setup, const Grid& grid) {
     for (const auto& arc : find_arcs(setup.cell)) {
         ArcReport report;
         report.arc = arc;
-        if (arc.state_dependent) {
-            // Simulate every side state as its own when arc
-            std::vector<liberty::Timing> conditional;
-            for (const auto& state : arc.states) {
-                Arc unate = arc_in_state(setup.cell, arc, state);
-                liberty::Timing timing = simulate_timing(setup, grid, unate, state, all_points);
+        // Simulate every side state on the full grid
+        std::vector<liberty::Timing> states;
+        std::vector<std::vector<double>> sums;
+        for (const auto& state : arc.states) {
+            Arc unate = arc_in_state(setup.cell, arc, state);
+            liberty::Timing timing = simulate_timing(setup, grid, unate, state, all_points);
+            double sum = 0;
+            for (const liberty::Table* table : {&timing.cell_rise, &timing.cell_fall})
+                for (double delay : table->values) sum += delay;
+            sums.push_back({sum});
+            if (arc.state_dependent) {
                 timing.when = when_text(state);
                 timing.sdf_cond = sdf_cond_text(state);
-                WhenArc when{state, unate.sense, 0};
-                for (const liberty::Table* table : {&timing.cell_rise, &timing.cell_fall})
-                    for (double delay : table->values) when.delay_sum += delay;
-                report.when_arcs.push_back(when);
-                conditional.push_back(timing);
-            }
-
-            // Hold the slowest of them in the unconditional arc
-            std::vector<std::vector<double>> sums;
-            for (const auto& when : report.when_arcs) sums.push_back({when.delay_sum});
-            report.state = report.when_arcs[slowest(sums)].state;
-            output.timings.insert(output.timings.end(), conditional.begin(), conditional.end());
-            output.timings.push_back(slowest_timing(conditional));
-        } else {
-            // Choose the slowest side state on the coarse points
-            std::size_t chosen = 0;
-            if (arc.states.size() > 1) {
-                std::vector<std::vector<double>> delays;
-                for (const auto& state : arc.states) {
-                    std::vector<double> sums;
-                    for (bool input_rise : {true, false}) {
-                        auto values = sweep_delays(setup, arc, state, input_rise, grid, coarse_points(grid),
-                                                   grid.largest_output_slew);
-                        for (const auto& [i, j] : coarse_points(grid))
-                            sums.push_back(values.at("delay_" + point_id(i, j)));
-                    }
-                    delays.push_back(sums);
-                }
-                chosen = slowest(delays);
-                for (size_t k = 0; k < arc.states.size(); ++k) {
-                    double sum = 0;
-                    for (double delay : delays[k]) sum += delay;
-                    report.candidates.push_back(state_text(arc.states[k]) + " sum " + format_number(sum * 1e9) +
-                                                " ns");
-                }
+                report.when_arcs.push_back({state, unate.sense, sum});
+            } else if (arc.states.size() > 1) {
+                report.candidates.push_back(state_text(state) + " sum " + format_number(sum * 1e9) + " ns");
             } else {
-                report.candidates.push_back(arc.states.front().empty() ? "none" : state_text(arc.states.front()));
+                report.candidates.push_back(state.empty() ? "none" : state_text(state));
             }
-            report.state = arc.states[chosen];
-            output.timings.push_back(simulate_timing(setup, grid, arc, report.state, all_points));
+            states.push_back(timing);
         }
+
+        // Bound every state in the arc without when
+        report.state = arc.states[slowest(sums)];
+        if (arc.state_dependent) output.timings.insert(output.timings.end(), states.begin(), states.end());
+        output.timings.push_back(worst_timing(states));
         Arc measured = arc_in_state(setup.cell, arc, report.state);
 
         // Measure pin capacitance as charge over swing
@@ -499,6 +473,9 @@ std::string characterisation_report(const Setup& setup, const Grid& grid, const 
            "# threshold over that voltage, and receiver_capacitance2 the charge from there to the settled end\n"
            "# over the rest of the swing, both from the receiver charge tables at every grid slew.\n";
     out << "receiver_output_load_pF " << format_number(receiver_output_load * 1e12) << " (output open)\n";
+    out << "# Each arc without when holds, at every grid point, the largest delay and the largest slew over the\n"
+           "# side states that sensitise its pin. Its state is the one of the largest delay sum over the grid, in\n"
+           "# which the pin capacitance and the receiver model are measured.\n";
     for (const auto& arc : result.arcs) {
         out << "arc " << arc.arc.pin << " -> " << setup.cell.output << " " << sense_name(arc.arc.sense)
             << " state " << (arc.state.empty() ? "none" : state_text(arc.state)) << "\n";
@@ -615,23 +592,33 @@ std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, c
 
     std::vector<MidpointError> rows;
     for (const auto& report : result.arcs) {
-        // Scan the unate arc, or each when arc of a pin whose sense depends on the state
-        std::vector<PinState> states = {report.state};
-        if (!report.when_arcs.empty()) {
-            states.clear();
-            for (const auto& when : report.when_arcs) states.push_back(when.state);
-        }
-        for (const auto& state : states) {
-            std::string when = report.when_arcs.empty() ? "" : when_text(state);
+        // Scan each when arc in its state, or the arc without when against the worst of its states
+        bool dependent = !report.when_arcs.empty();
+        std::vector<std::vector<PinState>> groups;
+        if (dependent)
+            for (const auto& when : report.when_arcs) groups.push_back({when.state});
+        else
+            groups.push_back(report.arc.states);
+        for (const auto& group : groups) {
+            std::string when = dependent ? when_text(group.front()) : "";
             const liberty::Timing* timing = nullptr;
             for (const auto& candidate : output->timings)
                 if (candidate.related_pin == report.arc.pin && candidate.when == when) timing = &candidate;
             if (!timing) throw Error(setup.cell.name + ": no timing for " + report.arc.pin);
-            Arc arc = arc_in_state(setup.cell, report.arc, state);
 
             for (bool input_rise : {true, false}) {
-                auto values = sweep_delays(setup, arc, state, input_rise, centres, indices, grid.largest_output_slew);
-                bool rise = output_rises(arc, input_rise);
+                // Keep the largest delay and slew of the group at each centre
+                std::map<std::string, double> values;
+                bool rise = true;
+                for (const auto& state : group) {
+                    Arc arc = arc_in_state(setup.cell, report.arc, state);
+                    rise = output_rises(arc, input_rise);
+                    for (const auto& [name, value] :
+                         sweep_delays(setup, arc, state, input_rise, centres, indices, grid.largest_output_slew)) {
+                        auto kept = values.emplace(name, value).first;
+                        kept->second = std::max(kept->second, value);
+                    }
+                }
                 const liberty::Table& delay = rise ? timing->cell_rise : timing->cell_fall;
                 const liberty::Table& slew = rise ? timing->rise_transition : timing->fall_transition;
                 std::string arc_name = report.arc.pin + "->" + setup.cell.output + (when.empty() ? "" : " when " + when);

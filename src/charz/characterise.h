@@ -51,15 +51,16 @@ struct WhenArc {
 
 struct ArcReport {
     Arc arc;
-    PinState state;   // the side state simulated on the full grid, or of the slowest when arc
-    std::vector<std::string> candidates;   // every sensitising state with its coarse delay sum
+    PinState state;   // the side state of the largest delay sum over the full grid
+    std::vector<std::string> candidates;   // every sensitising state with its delay sum
     std::vector<WhenArc> when_arcs;        // one a side state where the sense depends on it
 };
 
-// The unconditional arc of a pin whose sense depends on the side state: at every grid point and
-// output edge, the delay and slew of the when arc whose delay there is the largest, the first
-// winning a tie. Tables on other grids, and no arcs, are gupi::Errors.
-liberty::Timing slowest_timing(const std::vector<liberty::Timing>& conditional);
+// The arc without when of a pin: at every grid point and output edge, the largest delay and,
+// apart from it, the largest slew over the timings of the pin's side states, so that a timer that
+// applies it in any of those states is not optimistic. It keeps the states' sense where they share
+// one and is non_unate where they differ. Tables on other grids, and no timings, are gupi::Errors.
+liberty::Timing worst_timing(const std::vector<liberty::Timing>& states);
 
 // The when arcs of one pin from a characterisation report's 'when_arc' lines, which follow its
 // arc line. A garbled line is a gupi::Error naming file and line.
@@ -131,7 +132,8 @@ struct MidpointError {
 // The share of the arc bound that an interpolated value uses: error over the larger of 5% and 2 ps.
 double share_of_arc_bound(double table_value, double simulated);
 
-// Simulate the centre of every grid cell of every table and compare it with bilinear interpolation.
+// Simulate the centre of every grid cell of every table and compare it with bilinear interpolation:
+// a when arc in its own state, and an arc without when as the largest delay and slew of its states.
 std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, const CellResult& result);
 
 // The worst row of each table, by share of the bound.

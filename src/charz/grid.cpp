@@ -78,10 +78,4 @@ std::string grid_text(const Grid& grid, const std::string& cell, const std::stri
     return out.str();
 }
 
-std::vector<std::pair<std::size_t, std::size_t>> coarse_points(const Grid& grid) {
-    std::size_t last_slew = grid.slews.size() - 1;
-    std::size_t last_load = grid.loads.size() - 1;
-    return {{0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}, {last_slew / 2, last_load / 2}};
-}
-
 }  // namespace gupi::charz

@@ -24,7 +24,4 @@ Grid read_grid(const std::string& path);
 std::string grid_text(const Grid& grid, const std::string& cell, const std::string& corner,
                       const std::string& generated_by);
 
-// The centre and the four corners of the grid, as index pairs.
-std::vector<std::pair<std::size_t, std::size_t>> coarse_points(const Grid& grid);
-
 }  // namespace gupi::charz

@@ -529,16 +529,6 @@ TEST_F(CharzGridFile, GridTextRoundTrips) {
     EXPECT_EQ(grid_text(back, "sg13g2_buf_8", "tt", "the unit tests"), text);
 }
 
-TEST(CharzGrid, CoarsePointsAreTheCornersAndTheCentre) {
-    Grid grid;
-    grid.slews = {1, 2, 3, 4, 5};
-    grid.loads = {1, 2, 3};
-    auto points = coarse_points(grid);
-    std::set<std::pair<std::size_t, std::size_t>> found(points.begin(), points.end());
-    EXPECT_EQ(points.size(), 5u);
-    EXPECT_EQ(found, (std::set<std::pair<std::size_t, std::size_t>>{{0, 0}, {0, 2}, {4, 0}, {4, 2}, {2, 1}}));
-}
-
 // Function levels
 
 class FunctionLevels : public ::testing::Test {

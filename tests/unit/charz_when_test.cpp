@@ -1,4 +1,4 @@
-// Arcs whose sense depends on the side state: when arcs, their conditions and the slowest arc
+// Arcs whose sense depends on the side state: when arcs, their conditions and the worst arc
 #include "charz/arcs.h"
 #include "charz/characterise.h"
 #include "charz/function.h"
@@ -157,11 +157,12 @@ liberty::Timing timing(const std::string& when, std::vector<double> rise, std::v
     return result;
 }
 
-TEST(SlowestTiming, TakesTheSlowerArcAtEachPointInBothOrders) {
+TEST(WorstTiming, TakesTheLargestDelayAndTheLargestSlewAtEachPointInBothOrders) {
     auto first = timing("B", {1, 5, 3, 7}, {10, 50, 30, 70}, {2, 2, 9, 1}, {20, 20, 90, 10});
     auto second = timing("!B", {2, 4, 3.5, 6}, {21, 41, 36, 61}, {1, 3, 8, 2}, {11, 31, 81, 21});
+    second.timing_sense = "negative_unate";
     for (bool swapped : {false, true}) {
-        auto worst = swapped ? slowest_timing({second, first}) : slowest_timing({first, second});
+        auto worst = swapped ? worst_timing({second, first}) : worst_timing({first, second});
         EXPECT_EQ(worst.cell_rise.values, (std::vector<double>{2, 5, 3.5, 7})) << swapped;
         EXPECT_EQ(worst.rise_transition.values, (std::vector<double>{21, 50, 36, 70})) << swapped;
         EXPECT_EQ(worst.cell_fall.values, (std::vector<double>{2, 3, 9, 2})) << swapped;
@@ -172,19 +173,36 @@ TEST(SlowestTiming, TakesTheSlowerArcAtEachPointInBothOrders) {
     }
 }
 
-TEST(SlowestTiming, ATieKeepsTheFirstArcsSlew) {
-    auto first = timing("B", {1, 1, 1, 1}, {10, 10, 10, 10}, {1, 1, 1, 1}, {10, 10, 10, 10});
-    auto second = timing("!B", {1, 1, 1, 1}, {20, 20, 20, 20}, {1, 1, 1, 1}, {20, 20, 20, 20});
-    EXPECT_EQ(slowest_timing({first, second}).rise_transition.values, (std::vector<double>{10, 10, 10, 10}));
-    EXPECT_EQ(slowest_timing({second, first}).rise_transition.values, (std::vector<double>{20, 20, 20, 20}));
+// The faster state's larger slew is kept, as on mux2_1 A0 with A1 high
+TEST(WorstTiming, KeepsTheSlewOfAFasterStateWhereItIsLarger) {
+    auto slow = timing("", {10, 10, 10, 10}, {4, 4, 4, 4}, {10, 10, 10, 10}, {4, 4, 4, 4});
+    auto fast = timing("", {9, 9, 9, 9}, {5, 3, 5, 3}, {9, 9, 9, 9}, {3, 5, 3, 5});
+    for (bool swapped : {false, true}) {
+        auto worst = swapped ? worst_timing({fast, slow}) : worst_timing({slow, fast});
+        EXPECT_EQ(worst.cell_rise.values, (std::vector<double>{10, 10, 10, 10})) << swapped;
+        EXPECT_EQ(worst.rise_transition.values, (std::vector<double>{5, 4, 5, 4})) << swapped;
+        EXPECT_EQ(worst.fall_transition.values, (std::vector<double>{4, 5, 4, 5})) << swapped;
+        EXPECT_EQ(worst.timing_sense, "positive_unate") << swapped;
+    }
 }
 
-TEST(SlowestTiming, OtherGridsOrNoArcsAreErrors) {
+TEST(WorstTiming, OneStateIsItsOwnWorst) {
+    auto only = timing("", {1, 5, 3, 7}, {10, 50, 30, 70}, {2, 2, 9, 1}, {20, 20, 90, 10});
+    auto worst = worst_timing({only});
+    EXPECT_EQ(worst.cell_rise.values, only.cell_rise.values);
+    EXPECT_EQ(worst.fall_transition.values, only.fall_transition.values);
+    EXPECT_EQ(worst.timing_sense, "positive_unate");
+}
+
+TEST(WorstTiming, OtherGridsOtherPinsOrNoStatesAreErrors) {
     auto first = timing("B", {1, 5, 3, 7}, {10, 50, 30, 70}, {2, 2, 9, 1}, {20, 20, 90, 10});
     auto second = first;
-    second.cell_fall.index_2 = {1e-15, 20e-15};
-    EXPECT_TRUE(holds(error_of([&] { slowest_timing({first, second}); }), "different grids"));
-    EXPECT_TRUE(holds(error_of([] { slowest_timing({}); }), "no when arcs"));
+    second.fall_transition.index_2 = {1e-15, 20e-15};
+    EXPECT_TRUE(holds(error_of([&] { worst_timing({first, second}); }), "different grids"));
+    auto other_pin = first;
+    other_pin.related_pin = "B";
+    EXPECT_TRUE(holds(error_of([&] { worst_timing({first, other_pin}); }), "pins A and B"));
+    EXPECT_TRUE(holds(error_of([] { worst_timing({}); }), "no side states"));
 }
 
 // The report's when arc lines

@@ -24,6 +24,7 @@ Other targets serve the work on the method.
 | `make merge` | Writes the tie cells of each corner with `gupi tie` into build/ties/CORNER/sg13g2_tie.lib and merges them beside the six cells of `MERGE_FROM` into build/lib/gupi_CORNER.lib. |
 | `make example-flow` | Maps the example design, places and routes it with the OpenROAD flow at `$FLOW_HOME`, checks and extracts it, and commits its results under tests/cases/example/. It runs outside CI. |
 | `make midpoints` | Simulates the centre of every grid cell against the tables and prints the worst error of each table. |
+| `make bound-check` | Runs `gupi bound-check` on every cell and corner: every side state that sensitises each pin, at every grid point and grid cell centre, against the arc without `when`. It fails where a run lies above the table by more than 5% or 2 ps, the larger. CI runs sg13g2_mux2_1 A0 and S at ss. |
 | `make mapping` | Maps the test designs under tests/cases/mapping/ onto every corner's merged library with Yosys and proves each netlist equal to its RTL. |
 | `make signoff` | Runs `signoff run signoff/gupi.toml`. |
 | `make tech` | Generates tech/sg13g2.tech, the wire builder's technology file, from the kit's ITF and tech LEF. |
@@ -48,7 +49,7 @@ The project's sign-off is the `signoff` command. Its last line is the verdict, a
 2. gupi reads the thresholds, slew derate and units from the header of that kit Liberty. Every file gupi writes uses them.
 3. The cell table cells/cells.table gives each cell's inputs, output, Liberty function and largest load.
 4. A DC run over every input vector proves that the kit netlist does what the function says.
-5. Each input pin gets one arc with the side state that sensitises it. Where several side states do, the slowest on the grid's corners and centre is kept. Where the sense depends on the side state, as on xnor2_1 and on the select pin of mux2_1, each state is its own arc with `when` and `sdf_cond`, and one non_unate arc holds the slowest of them at every grid point.
+5. Each input pin gets one arc without `when`. Every side state that sensitises the pin runs on the full grid, and the arc holds at every grid point the largest delay and the largest slew of those states, so that a timer that applies it in any of them is not optimistic. Where the sense depends on the side state, as on xnor2_1 and on the select pin of mux2_1, each state is also its own arc with `when` and `sdf_cond`, and the arc without `when` is non_unate.
 6. The decks under decks/ drive the pin with a straight ramp and load the output with an ideal capacitor. Each point of the recorded grid in grids/ is one transient.
 7. Pin capacitance is the charge into the pin during a ramp divided by the swing, for rise and fall. The receiver model gives the charge up to the delay threshold over that voltage (receiver_capacitance1) and the charge after it (receiver_capacitance2) at every grid slew, from the receiver charge tables with the pin's output open.
 8. gupi writes one complete library for each cell and corner into lib/CORNER/CELL.lib, with the characterisation report beside it.
@@ -77,13 +78,13 @@ Each ngspice job runs in its own folder with its deck and a copy of the kit's .s
 
 ## Results
 
-The figures below come from `signoff run signoff/gupi.toml --only logic,liberty,arcs,reference` on the committed lib/ files of all six cells, at the commit that adds sg13g2_xnor2_1, sg13g2_mux2_1, sg13g2_a221oi_1 and sg13g2_o21ai_1. Its arcs check passed 675 of 675 items over the three corners.
+The figures below come from `signoff run signoff/gupi.toml --only logic,liberty,arcs,reference` on the committed lib/ files of all six cells, at the commit whose arcs without `when` bound every side state. Its arcs check passed 603 of 603 items over the three corners.
 
 | Corner | Median error against the kit's tables |
 |---|---|
-| tt | 2.21% |
-| ss | 1.97% |
-| ff | 2.93% |
+| tt | 2.13% |
+| ss | 1.93% |
+| ff | 2.83% |
 
 On the long test net, sg13g2_buf_8 driving 2 mm of minimum-width Metal1 into two receivers, the current-source driver puts every delay and slew at the pin and the sinks within these errors of ngspice at a 73 ps input, from tests/cases/nets/stage_against_ngspice.sh at the commit that added the receivers' charge tables (doc/driver.rst). The Thevenin driver of the same net, whose sinks then carried the Liberty pin capacitance, missed the sink slews at ss by 8.6% to 25.5% in that run.
 

@@ -149,6 +149,7 @@ example-tables: build
 # Extract the example's committed routed DEF
 example-extract: build
 	@echo "== extract $(EXAMPLE)/example.def"
+	@mkdir -p $(EXAMPLE_OUT)
 	$(GUPI) extract --def $(EXAMPLE)/example.def --tech tech/sg13g2.tech --out $(EXAMPLE_OUT)/gupi \
 	  > $(EXAMPLE_OUT)/extract.txt
 

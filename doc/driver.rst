@@ -7,7 +7,7 @@ How it works
 ------------
 
 1. ``gupi driver --cell CELL --corner CORNER`` measures the output current I(t, V) of every arc and grid slew with the output held at 21 fixed voltages from 0 to VDD, while the input ramps as in the NLDM transients, both edges in one transient (decks/held_output.sp). A pin whose sense depends on the side state gets one table set for each of its when arcs (see State-dependent pins below). It writes the tables under build/driver/ in gupi's own text format. They are never committed.
-2. For each arc, edge and grid slew it fits an output network, C_out from the pin to ground in parallel with a series R_m and C_m, so that the network in parallel with I(t, V) drives the grid's capacitors to the NLDM delay and slew. A when arc's network is fitted to that when arc's own Liberty timing. The fit is a Levenberg-Marquardt least squares on the errors over the bound, and build/driver/CORNER/CELL.network records its values and worst residual.
+2. For each arc, edge and grid slew it fits an output network, C_out from the pin to ground in parallel with a series R_m and C_m, so that the network in parallel with I(t, V) drives the grid's capacitors to the NLDM delay and slew. A when arc's network is fitted to that when arc's own Liberty timing. An arc without ``when`` holds the worst of its pin's side states, while its currents come from the state that the characterisation report names, so where another state is slower or has the slower edge the fit meets targets of another state and its residual grows. The A0 rise networks of sg13g2_mux2_1 at tt, where the state with A1 high has the slower edge at slow inputs, reach 1.8 times the bound at the slowest grid slew. The fit is a Levenberg-Marquardt least squares on the errors over the bound, and build/driver/CORNER/CELL.network records its values and worst residual.
 3. ``gupi receiver --cell CELL --corner CORNER`` measures each input pin's charge q(V) at 21 levels while an ideal ramp drives it at every grid slew (decks/receiver_charge.sp), into build/receiver/. The charge at the rail is taken 1 ns after the ramp, once the receiver has settled.
 4. The driver drives the net's whole RC tree with the trapezoidal rule at a fixed step of a fiftieth of the expected slew. The tree is factored leaves first, and the pin is a scalar Newton solve at each step. Each sink with a charge table carries it as a nonlinear capacitor, solved with the chord of the charge across each step, so the charge is conserved. The sinks' own slews pick the charge rows, and the solve repeats until they change by less than 0.1%.
 5. For an input slew between two grid slews the stage is solved at both and interpolated in the slew. ``gupi stage`` and ``gupi report`` print the current-source figures beside the Thevenin ones.
@@ -286,7 +286,7 @@ sg13g2_buf_8 holds every figure at every corner. sg13g2_nand3b_1 misses at the s
 The cells with side states
 --------------------------
 
-The table below comes from ``gupi driver-check --cells sg13g2_xnor2_1,sg13g2_mux2_1,sg13g2_a221oi_1,sg13g2_o21ai_1 --jobs 3``, run on the committed libraries of those cells and the tables that ``make driver`` builds from them, at the commit that adds it. It judged 3528 figures, of which 201 miss on 18 cell, net and corner keys, and it took 17 minutes on three workers with none of its decks in the cache. Each miss stands on signoff/pending. ``gupi driver-check --cells sg13g2_buf_8,sg13g2_nand3b_1 --jobs 3`` at the same commit reproduces their table above, 1212 figures of which the same 14 miss.
+The table below comes from ``gupi driver-check --cells sg13g2_xnor2_1,sg13g2_mux2_1,sg13g2_a221oi_1,sg13g2_o21ai_1 --jobs 3``, run on the committed libraries of those cells and the tables that ``make driver`` builds from them, at the commit that adds it. It judged 3528 figures, of which 201 miss on 18 cell, net and corner keys, and it took 17 minutes on three workers with none of its decks in the cache. Each miss stands on signoff/pending. ``gupi driver-check --cells sg13g2_buf_8,sg13g2_nand3b_1 --jobs 3`` at the same commit reproduces their table above, 1212 figures of which the same 14 miss. The sg13g2_a221oi_1 rows come from ``gupi driver-check --cells sg13g2_a221oi_1 --jobs 6`` after ``make driver`` at the commit whose arcs without ``when`` bound every side state. The output networks of its arcs are fitted to those arcs, so the worst figure of each row moved by 0.18 percentage points at most, and the same 82 of 588 figures miss on the same five keys. The arcs that the check drives on the other three cells did not change at that commit.
 
 sg13g2_mux2_1 S holds every figure at every corner in both when states. The misses of the other cells follow the pattern of sg13g2_nand3b_1, but reach further. 176 of the 201 misses come with a falling input. At the midpoint capacitors the current-source pin delay comes out low and the pin slew high, worst at the smallest load (0.71 fF). sg13g2_xnor2_1 and sg13g2_o21ai_1 miss up to 6.0 fF, and sg13g2_a221oi_1 A2 up to 24.9 fF. It is the worst, 12.8% low at ss. The short net, which is little more than a small load, misses the same way. On the branched net the pin and sink slews come out up to 6.2% low. On xnor2 the negative-unate when arc carries the capacitor and short-net misses, and at ff both when arcs miss on the branched net. The cause is not studied here.
 
@@ -612,37 +612,37 @@ sg13g2_mux2_1 S holds every figure at every corner in both when states. The miss
      - A2
      - short
      - ss
-     - -10.2% (-61.5 ps), miss
+     - -10.2% (-23.9 ps), miss
      - 5.23% (19.4 ps), miss
-     - -10.2% (-61.5 ps) at u_sink_1:B, miss
-     - 5.22% (19.4 ps) at u_sink_1:B, miss
+     - -10.2% (-23.9 ps) at u_sink_1:B, miss
+     - 5.21% (19.4 ps) at u_sink_1:B, miss
      - 8 of 24
    * - sg13g2_a221oi_1
      - A2
      - long
      - ss
-     - -1.23% (-33.8 ps)
-     - 0.827% (15.8 ps)
-     - -1.32% (-38.1 ps) at u_sink_2:A
-     - 0.824% (15.8 ps) at u_sink_1:A
+     - -1.2% (-39.1 ps)
+     - 0.939% (17.9 ps)
+     - -1.29% (-37.3 ps) at u_sink_2:A
+     - 0.928% (17.8 ps) at u_sink_2:A
      - 0 of 36
    * - sg13g2_a221oi_1
      - A2
      - coupled
      - ss
-     - -2.14% (-36.2 ps)
-     - 1.2% (13.7 ps)
-     - -2.12% (-36.1 ps) at u_sink_1:A
-     - 1.29% (14.8 ps) at u_sink_1:A
+     - -2.17% (-36.7 ps)
+     - 1.37% (15.6 ps)
+     - -2.17% (-37 ps) at u_sink_1:A
+     - 1.47% (16.8 ps) at u_sink_1:A
      - 0 of 24
    * - sg13g2_a221oi_1
      - A2
      - branched
      - ss
      - -4.47% (-32.3 ps)
-     - 2.72% (28.3 ps)
-     - -4.46% (-32.3 ps) at u_sink_2:B
-     - -3.21% (-14.7 ps) at u_sink_3:A
+     - 2.72% (28.2 ps)
+     - -4.47% (-32.3 ps) at u_sink_2:B
+     - -3.04% (-13.9 ps) at u_sink_3:A
      - 0 of 48
    * - sg13g2_o21ai_1
      - A1
@@ -828,37 +828,37 @@ sg13g2_mux2_1 S holds every figure at every corner in both when states. The miss
      - A2
      - short
      - ff
-     - -9.11% (-11.4 ps), miss
-     - 1.21% (0.788 ps)
-     - -9.1% (-11.4 ps) at u_sink_1:B, miss
-     - 1.15% (0.751 ps) at u_sink_1:B
+     - -9.12% (-11.4 ps), miss
+     - 1.16% (1.09 ps)
+     - -9.11% (-11.4 ps) at u_sink_1:B, miss
+     - 1.1% (2.01 ps) at u_sink_1:B
      - 4 of 24
    * - sg13g2_a221oi_1
      - A2
      - long
      - ff
-     - -1.67% (-8.92 ps)
-     - 0.892% (7.7 ps)
-     - -1.44% (-17.8 ps) at u_sink_2:A
-     - 0.974% (8.62 ps) at u_sink_1:A
+     - -1.58% (-8.46 ps)
+     - 0.935% (8.06 ps)
+     - -1.47% (-18.1 ps) at u_sink_2:A
+     - 1.01% (8.96 ps) at u_sink_1:A
      - 0 of 36
    * - sg13g2_a221oi_1
      - A2
      - coupled
      - ff
-     - -1.96% (-13.3 ps)
+     - -1.97% (-13.4 ps)
      - 1.15% (10.5 ps)
-     - -1.97% (-13.6 ps) at u_sink_1:A
-     - 1.15% (10.6 ps) at u_sink_1:A
+     - -1.96% (-13.6 ps) at u_sink_1:A
+     - 1.18% (6.11 ps) at u_sink_1:A
      - 0 of 24
    * - sg13g2_a221oi_1
      - A2
      - branched
      - ff
-     - -3.99% (-12.2 ps)
-     - -4.47% (-9.82 ps)
-     - -3.95% (-12.2 ps) at u_sink_1:A
-     - -4.31% (-9.5 ps) at u_sink_1:A
+     - -3.98% (-12.2 ps)
+     - -4.4% (-9.66 ps)
+     - -3.98% (-12.3 ps) at u_sink_1:A
+     - -4.25% (-9.38 ps) at u_sink_1:A
      - 0 of 48
    * - sg13g2_o21ai_1
      - A1

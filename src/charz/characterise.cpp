@@ -571,9 +571,10 @@ std::string deck_connections(const Setup& setup, const std::string& switching_pi
     return text;
 }
 
+double arc_bound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
+
 double share_of_arc_bound(double table_value, double simulated) {
-    double allowed = std::max(0.05 * std::fabs(simulated), 2e-12);
-    return std::fabs(table_value - simulated) / allowed;
+    return std::fabs(table_value - simulated) / arc_bound(simulated);
 }
 
 std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, const CellResult& result) {
@@ -650,8 +651,7 @@ std::vector<MidpointError> worst_by_table(const std::vector<MidpointError>& rows
 }
 
 double share_over_table(double table_value, double simulated) {
-    double allowed = std::max(0.05 * std::fabs(simulated), 2e-12);
-    return (simulated - table_value) / allowed;
+    return (simulated - table_value) / arc_bound(simulated);
 }
 
 namespace {

@@ -129,6 +129,9 @@ struct MidpointError {
     double share_of_bound = 0;   // error over the larger of 5% and 2 ps
 };
 
+// The arc bound of a run: the larger of 5% of it and 2 ps.
+double arc_bound(double simulated);
+
 // The share of the arc bound that an interpolated value uses: error over the larger of 5% and 2 ps.
 double share_of_arc_bound(double table_value, double simulated);
 

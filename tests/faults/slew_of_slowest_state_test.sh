@@ -30,10 +30,12 @@ patch -d "$out/tree" -p1 --quiet < tests/faults/slew_of_slowest_state.patch || f
 
 # Build gupi alone in the copy
 echo "== build the patched gupi"
-(cd "$out/tree" && CCACHE_BASEDIR=$PWD cmake -S . -B build -G Ninja -DCMAKE_BUILD_TYPE=Release -DGUPI_TESTS=OFF \
-    -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > ../configure.txt && CCACHE_BASEDIR=$PWD cmake --build build --target gupi \
+# Build in build/cmake of the copy, the depth of this root's own build, so that ccache with its
+# base folder at each root finds every object that the patch leaves alone
+(cd "$out/tree" && CCACHE_BASEDIR=$PWD cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release -DGUPI_TESTS=OFF \
+    -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > ../configure.txt && CCACHE_BASEDIR=$PWD cmake --build build/cmake --target gupi \
     > ../build.txt) || fail "the patched gupi does not build ($out/build.txt)"
-patched=$out/tree/build/gupi
+patched=$out/tree/build/cmake/gupi
 
 # Characterise with the patched gupi from this root
 echo "== characterise sg13g2_mux2_1 at ss with the patched gupi"

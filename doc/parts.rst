@@ -65,7 +65,7 @@ What runs where
      - none
      - ``make midpoints``
    * - Bound check of every side state against the arcs without ``when``
-     - ``gupi bound-check`` of sg13g2_mux2_1 A0 and S at ss, and the planted bug of tests/faults/slew_of_slowest_state_test.sh
+     - ``gupi bound-check`` of sg13g2_mux2_1 A0 at ss, on the committed library and on the planted bug of tests/faults/slew_of_slowest_state_test.sh
      - every cell at tt, ss and ff with ``make bound-check``
    * - State check of the when arcs of sg13g2_xnor2_1 A and the widest-spread arc of sg13g2_a221oi_1
      - tests/cases/charz/state_check.sh at ss

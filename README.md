@@ -24,7 +24,7 @@ Other targets serve the work on the method.
 | `make merge` | Writes the tie cells of each corner with `gupi tie` into build/ties/CORNER/sg13g2_tie.lib and merges them beside the six cells of `MERGE_FROM` into build/lib/gupi_CORNER.lib. |
 | `make example-flow` | Maps the example design, places and routes it with the OpenROAD flow at `$FLOW_HOME`, checks and extracts it, and commits its results under tests/cases/example/. It runs outside CI. |
 | `make midpoints` | Simulates the centre of every grid cell against the tables and prints the worst error of each table. |
-| `make bound-check` | Runs `gupi bound-check` on every cell and corner: every side state that sensitises each pin, at every grid point and grid cell centre, against the arc without `when`. It fails where a run lies above the table by more than 5% or 2 ps, the larger. CI runs sg13g2_mux2_1 A0 and S at ss. |
+| `make bound-check` | Runs `gupi bound-check` on every cell and corner: every side state that sensitises each pin, at every grid point and grid cell centre, against the arc without `when`. It fails where a run lies above the table by more than 5% or 2 ps, the larger. CI runs sg13g2_mux2_1 A0 at ss. |
 | `make mapping` | Maps the test designs under tests/cases/mapping/ onto every corner's merged library with Yosys and proves each netlist equal to its RTL. |
 | `make signoff` | Runs `signoff run signoff/gupi.toml`. |
 | `make tech` | Generates tech/sg13g2.tech, the wire builder's technology file, from the kit's ITF and tech LEF. |

@@ -262,7 +262,7 @@ A run of the check with two workers took 48 s, and a run of its tests 46 s, with
 The SDF on both SPEFs
 ---------------------
 
-The table gives the arrival at the latest port of each output group at ss, and at data_out[9], in ps, from the table "Arrivals at the output ports" of sdf_ss.rst and sdf_ss_openrcx.rst in the run of sdf_check.sh above. Both runs solved 216 arcs and edges with the current-source driver and 3138 with the Thevenin driver. Differences are OpenRCX's against gupi's.
+The table gives the arrival at the latest port of each output group at ss, and at data_out[9], in ps, from the table "Arrivals at the output ports" of sdf_ss.rst and sdf_ss_openrcx.rst, which sdf_check.sh wrote in a run of .ci/run on two cores at the commit whose arcs without ``when`` bound every side state. Both runs solved 216 arcs and edges with the current-source driver and 3138 with the Thevenin driver. Differences are OpenRCX's against gupi's.
 
 .. list-table::
    :header-rows: 1
@@ -272,16 +272,16 @@ The table gives the arrival at the latest port of each output group at ss, and a
      - OpenRCX's SPEF, rise and fall
      - Difference, rise and fall
    * - parity_error[3]
-     - 1433.120, 1438.756
-     - 1391.712, 1398.485
-     - -2.9%, -2.8%
+     - 1442.083, 1447.723
+     - 1399.587, 1406.337
+     - -2.9%, -2.9%
    * - lane_equal[1]
-     - 1094.520, 1089.276
-     - 1057.636, 1055.338
-     - -3.4%, -3.1%
+     - 1098.635, 1093.263
+     - 1061.913, 1060.377
+     - -3.3%, -3.0%
    * - lane_flag[2]
-     - 621.213, 325.804
-     - 631.964, 331.424
+     - 621.213, 329.166
+     - 631.964, 334.788
      - +1.7%, +1.7%
    * - lane_hold[2]
      - 500.119, 344.100

@@ -10,7 +10,7 @@ How a design is timed
 2. The linker (src/dcalc/design.h) checks every instance's cell and pins against the library. sg13g2_tiehi and sg13g2_tielo drive constants, and the fill and decap cells are passed over. Assigns join nets or tie them to a constant. Each net with a driver and a reader must be in the SPEF under one of its names, and each SPEF net must hold exactly the netlist's pins. The nets are put in order so that each comes after the nets at its driver's inputs, and a combinational loop stops the job with the nets that form it.
 3. Each stage is solved for every arc into its output, every output edge, and the input edge that causes it. A positive_unate arc reads the input's rise slew for the output's rise, a negative_unate arc reads the fall slew, and a non_unate arc is solved for both. The nets of one level are solved on ``--jobs`` threads, and the result does not depend on their count.
 4. Each pin carries a rise slew and a fall slew, each the worst over the solves that reach it. An IOPATH is the worst pin delay of its arc over the input edges. An INTERCONNECT is the sink's delay less the pin's in one solve, the worst over the solves.
-5. The report sums IOPATH and INTERCONNECT figures into an arrival at every pin, from 0 at the input ports, each the worst over the arcs that reach it. This sum is what OpenSTA is held to.
+5. The report sums IOPATH and INTERCONNECT figures into an arrival at every pin, from 0 at the input ports, each the worst over the arcs that reach it. OpenSTA is held to this sum on the chain design.
 6. Both files are written beside their paths and renamed into place once both are complete, so a failed job leaves no file behind.
 
 You run it as follows.
@@ -219,7 +219,8 @@ Limits
 ------
 
 - A slew carries no waveform shape. After a weak stage on a resistive net the next IOPATH can be early by more than the bound, as u_stage_5 shows.
-- Arcs with ``when`` have no driver tables yet, so they are solved with the Thevenin driver. No built cell has them, so no test design exercises a COND IOPATH outside the unit tests.
+- ``gupi driver`` measures the driver tables of arcs with ``when``, but ``gupi sdf`` does not read them yet, so those arcs are solved with the Thevenin driver. sg13g2_xnor2_1 and the S pin of sg13g2_mux2_1 have such arcs, and the example's SDF holds a COND IOPATH for each of them.
+- On an sg13g2_xnor2_1 with one input tied, as in the derived inverter, ``gupi sdf`` keeps every arc of the other input, the non_unate arc without ``when`` and the arc whose ``when`` the tie rules out among them. The report's falling arrival after such an instance is then later than OpenSTA's on the same library, SPEF and SDF, and the instance's IOPATH without COND holds the falling delay of the state that the tie rules out. This fails on the example design, whose derived inverters are such instances, and the chain design holds none.
 - The list of misses names no arc, so a row marks every arc of its cell, including arcs that the driver check never drove.
 - OpenSTA lists the arcs from tied inputs as unannotated. The check accepts exactly those, found from the Verilog of the test designs, which holds one instance a line.
 - The input ports' and output ports' nets of the test designs are unrouted, so their SPEF nets are ideal and the last stage of each design drives no load.

@@ -45,7 +45,7 @@ The project's sign-off is the `signoff` command. Its last line is the verdict, a
 
 ## How a library is made
 
-1. The corner table corners/corners.table names the MOS model section, supply, temperature and kit Liberty of each corner.
+1. The corner table corners/corners.table names the MOS model section, supply, temperature and kit Liberty of each corner. Each library holds its own corner and nothing between or beyond. The cells of this process are slower cold than hot at these supplies (temperature inversion), so the ss library at 125 C is no slow bound for a part that also runs cold, and the ff library at -40 C no fast bound for one that also runs hot.
 2. gupi reads the thresholds, slew derate and units from the header of that kit Liberty. Every file gupi writes uses them.
 3. The cell table cells/cells.table gives each cell's inputs, output, Liberty function and largest load.
 4. A DC run over every input vector proves that the kit netlist does what the function says.

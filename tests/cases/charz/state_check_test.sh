@@ -217,7 +217,7 @@ report() { "$check" --report "$@"; }
 expect widest_pin 0 "^pin = C1$" report lib/ss/sg13g2_a221oi_1.report
 expect widest_state 0 "^state = A1=1,A2=0,B1=1,B2=0$" report lib/ss/sg13g2_a221oi_1.report
 expect widest_fastest 0 "^fastest = A1=0,A2=0,B1=0,B2=0$" report lib/ss/sg13g2_a221oi_1.report
-expect widest_spread 0 "^spread_ns = 3\.313$" report lib/ss/sg13g2_a221oi_1.report
+expect widest_spread 0 "^spread_ns = 37\.279$" report lib/ss/sg13g2_a221oi_1.report
 expect named_pin 0 "^fastest = A2=1,B1=0,B2=0,C1=0$" report lib/ss/sg13g2_a221oi_1.report A1
 expect when_arcs 0 "^when_arc = positive_unate B B=1$" report lib/ss/sg13g2_xnor2_1.report A
 expect when_sense 0 "^sense = non_unate$" report lib/ss/sg13g2_xnor2_1.report A

@@ -76,7 +76,7 @@ Bound check
 
 A timer applies an arc without ``when`` in every side state that sensitises its pin. ``gupi bound-check --cell CELL --corner CORNER`` therefore runs every such state of every pin, both input edges, at every grid point and at the centre of every grid cell, with the characteriser's decks, and compares each run with the arc without ``when`` of lib/CORNER/CELL.lib at the output edge that the state gives. A run may lie above the table by at most 5% or 2 ps, the larger, and any amount below it. The command prints the worst point of every table and state and fails on a miss. It refuses a library whose indices are not the recorded grid's.
 
-The table gives the worst share of the bound of each cell and corner from ``make bound-check`` at the commit that makes the arcs without ``when`` bound every side state, the points a corner, and the table where the worst lies. A share of 1 meets the bound, and no point of any cell or corner missed. Every worst point is the centre of a grid cell in the last slew interval.
+The table gives the worst share of the bound of each cell and corner from ``make bound-check`` at the commit that makes the arcs without ``when`` bound every side state, the points a corner, and the table where the worst lies. A share of 1 or less meets the bound, and no point of any cell or corner missed. Every worst point is the centre of a grid cell in the last slew interval.
 
 .. list-table::
    :header-rows: 1

@@ -378,9 +378,7 @@ CellResult characterise(const Setup& setup, const Grid& grid) {
         if (std::find(macro.pins.begin(), macro.pins.end(), pin) == macro.pins.end())
             throw Error(setup.cell.name + ": LEF has no pin " + pin);
 
-    std::vector<std::pair<size_t, size_t>> all_points;
-    for (size_t i = 0; i < grid.slews.size(); ++i)
-        for (size_t j = 0; j < grid.loads.size(); ++j) all_points.push_back({i, j});
+    auto all_points = every_point(grid);
 
     liberty::Pin output;
     output.name = setup.cell.output;
@@ -584,12 +582,8 @@ std::vector<MidpointError> midpoint_scan(const Setup& setup, const Grid& grid, c
     if (!output) throw Error(setup.cell.name + ": the model has no output pin");
 
     // Centre of every grid cell
-    std::vector<std::pair<size_t, size_t>> indices;
-    Grid centres;
-    for (size_t i = 0; i + 1 < grid.slews.size(); ++i) centres.slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
-    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) centres.loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
-    for (size_t i = 0; i < centres.slews.size(); ++i)
-        for (size_t j = 0; j < centres.loads.size(); ++j) indices.push_back({i, j});
+    Grid centres = cell_centres(grid);
+    auto indices = every_point(centres);
 
     std::vector<MidpointError> rows;
     for (const auto& report : result.arcs) {
@@ -669,15 +663,9 @@ void check_axis(const std::vector<double>& library, const std::vector<double>& g
 std::vector<BoundPoint> bound_scan(const Setup& setup, const Grid& grid, const liberty::StageLibrary& library,
                                    const std::vector<std::string>& pins) {
     // Grid points and the centre of every grid cell
-    std::vector<std::pair<size_t, size_t>> grid_points;
-    for (size_t i = 0; i < grid.slews.size(); ++i)
-        for (size_t j = 0; j < grid.loads.size(); ++j) grid_points.push_back({i, j});
-    Grid centres;
-    for (size_t i = 0; i + 1 < grid.slews.size(); ++i) centres.slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
-    for (size_t j = 0; j + 1 < grid.loads.size(); ++j) centres.loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
-    std::vector<std::pair<size_t, size_t>> centre_points;
-    for (size_t i = 0; i < centres.slews.size(); ++i)
-        for (size_t j = 0; j < centres.loads.size(); ++j) centre_points.push_back({i, j});
+    auto grid_points = every_point(grid);
+    Grid centres = cell_centres(grid);
+    auto centre_points = every_point(centres);
 
     std::vector<BoundPoint> rows;
     for (const std::string& pin : pins) {

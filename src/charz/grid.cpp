@@ -78,4 +78,21 @@ std::string grid_text(const Grid& grid, const std::string& cell, const std::stri
     return out.str();
 }
 
+std::vector<std::pair<std::size_t, std::size_t>> every_point(const Grid& grid) {
+    std::vector<std::pair<std::size_t, std::size_t>> points;
+    for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (std::size_t j = 0; j < grid.loads.size(); ++j) points.push_back({i, j});
+    return points;
+}
+
+Grid cell_centres(const Grid& grid) {
+    Grid centres;
+    centres.largest_output_slew = grid.largest_output_slew;
+    for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i)
+        centres.slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
+    for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j)
+        centres.loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
+    return centres;
+}
+
 }  // namespace gupi::charz

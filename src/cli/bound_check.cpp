@@ -5,7 +5,6 @@
 #include "charz/characterise.h"
 #include "liberty/stage_library.h"
 #include "spice/runner.h"
-#include "util/error.h"
 #include "util/text.h"
 
 #include <iostream>
@@ -25,9 +24,7 @@ int run_bound_check(const Arguments& arguments) {
     auto library = liberty::read_stage_library(lib);
 
     // Take the listed pins, or every input
-    std::vector<std::string> pins = setup.cell.inputs;
-    if (arguments.flag("pins")) pins = split(arguments.get("pins"), ',');
-    if (pins.empty()) throw Error("--pins lists no pin");
+    std::vector<std::string> pins = list_option(arguments, "pins", setup.cell.inputs);
 
     std::string listed;
     for (const auto& pin : pins) listed += (listed.empty() ? "" : ",") + pin;

@@ -54,6 +54,29 @@ TEST(WorstByState, KeepsTheLargerShareOfEachTableAndStateInBothOrders) {
     EXPECT_TRUE(worst_by_state({}).empty());
 }
 
+TEST(GridPoints, EveryPointRunsSlewFirstAndLoadsFastest) {
+    Grid grid;
+    grid.slews = {1, 2};
+    grid.loads = {10, 30, 40};
+    auto points = every_point(grid);
+    ASSERT_EQ(points.size(), 6u);
+    EXPECT_EQ(points[1], (std::pair<std::size_t, std::size_t>{0, 1}));
+    EXPECT_EQ(points[3], (std::pair<std::size_t, std::size_t>{1, 0}));
+}
+
+TEST(GridPoints, CentresAreTheMeansOfNeighboursOnUnequalSteps) {
+    Grid grid;
+    grid.slews = {1, 2, 6};
+    grid.loads = {10, 30};
+    grid.largest_output_slew = 7;
+    Grid centres = cell_centres(grid);
+    EXPECT_EQ(centres.slews, (std::vector<double>{1.5, 4}));
+    EXPECT_EQ(centres.loads, (std::vector<double>{20}));
+    EXPECT_DOUBLE_EQ(centres.largest_output_slew, 7);
+    grid.loads = {10};
+    EXPECT_TRUE(every_point(cell_centres(grid)).empty());
+}
+
 // A setup without a runner: these refusals come before any simulation
 Setup mux2_setup() {
     Setup setup;

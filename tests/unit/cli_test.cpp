@@ -111,7 +111,7 @@ TEST(GupiCommand, DriverCheckRunsWithoutWhenAndFailsWithoutItsPendingList) {
     }
 }
 
-TEST(GupiCommand, BoundCheckFailsOnAMissingOrGarbledLibrary) {
+TEST(GupiCommand, BoundCheckFailsOnAMissingOrGarbledLibraryOrAnUnknownPin) {
     std::string root = std::string(" --root ") + GUPI_SOURCE_DIR;
     std::string cell = " --cell sg13g2_mux2_1 --corner tt";
     GupiRun missing = run_gupi("bound-check" + cell + root + " --lib /nonexistent/mux2.lib", true);
@@ -121,6 +121,9 @@ TEST(GupiCommand, BoundCheckFailsOnAMissingOrGarbledLibrary) {
     GupiRun bad = run_gupi("bound-check" + cell + root + " --lib " + garbled, true);
     EXPECT_EQ(bad.status, 1) << bad.output;
     EXPECT_NE(bad.output.find("header_garbled_value.lib"), std::string::npos) << bad.output;
+    GupiRun unknown = run_gupi("bound-check" + cell + root + " --pins A0,Z", true);
+    EXPECT_EQ(unknown.status, 1) << unknown.output;
+    EXPECT_NE(unknown.output.find("'Z' is not one of A0, A1, S"), std::string::npos) << unknown.output;
 }
 
 TEST(GupiCommand, UnknownCommandFails) {
